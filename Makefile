@@ -7,9 +7,10 @@ PYTHON ?= python3
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-BENCHES := ac18 noise18 thd6 power test1m settle echo burst loops startup
+BENCHES := ac18 noise18 thd6 power test1m settle echo burst loops startup psrr18 overload powerup \
+	headroom release
 
-.PHONY: all typical check test signoff ctrl deps clean
+.PHONY: all typical check test signoff ctrl layout deps clean settle-mismatch
 
 all: ctrl
 
@@ -27,19 +28,46 @@ build/ctrl/jasecho_ctrl.spice: rtl/jasecho_ctrl.sv rtl/synth.tcl rtl/netlist_spi
 	LIBERTY=$(LIBERTY) TMPDIR=/tmp yosys -q -l build/ctrl/synth.log -c rtl/synth.tcl
 	$(PYTHON) rtl/netlist_spice.py build/ctrl/jasecho_ctrl.json $(CELLS)/spice/sky130_fd_sc_hd.spice $@
 
-# Main job: every bench once at the typical corner, then the table
-typical: deps ctrl
-	@for bench in $(BENCHES); do \
-	  signoff sim signoff/jasecho.toml $$bench --corner tt > build/typical_$$bench.log 2>&1 \
-	    || { cat build/typical_$$bench.log; exit 1; }; \
-	  grep -E "^row " build/typical_$$bench.log; \
+# TIA core layout from the kit's device generators, and its picture in doc/
+layout: build/layout/tia.gds
+build/layout/tia.gds: layout/tia.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/tia.tcl < /dev/null
+doc/tia_layout.png: build/layout/tia.gds layout/render.py
+	klayout -zz -r layout/render.py
+
+# Main job: every bench once at the typical corner, all at once, each figure printed as
+# its bench finishes. Mismatch samples are left out; they belong to the sign-off run.
+typical: deps ctrl layout
+	@mkdir -p build/typical
+	@$(MAKE) --no-print-directory --output-sync=line -j $(words $(BENCHES)) $(addprefix typical-,$(BENCHES))
+	@! grep -l "not measured" $(addprefix build/typical/,$(addsuffix .log,$(BENCHES))) \
+	  || { echo "a bench gave no figure; its log is named above"; exit 1; }
+
+typical-%:
+	@echo "$*: running at tt"
+	@signoff sim signoff/jasecho.toml $* --corner tt --samples 0 -j 4 --out build/typical/$* \
+	  > build/typical/$*.log 2>&1 || true
+	@for run in build/typical/$*/spec/$*/*/; do \
+	  figures=$$(cat $$run/post.log 2>/dev/null | grep -E "^[a-z0-9_]+ = " | tr '\n' ' '); \
+	  gates=$$(grep -hE "^gate_[a-z0-9]+ = " $$run/run.log 2>/dev/null | tr '\n' ' '); \
+	  echo "$*: $$(basename $$run): $$gates$$figures"; \
 	done
+	@sed -n 's/^row /$*: row /p' build/typical/$*.log
 
 test: deps ctrl
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: deps ctrl
-	signoff run signoff/jasecho.toml
+# Every configuration in signoff/, the included limits files aside
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+signoff: deps ctrl layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# Longer sweeps, outside CI; their results are recorded in the README
+settle-mismatch: deps ctrl layout
+	@mkdir -p build/sweeps
+	signoff sim sweeps/settle_mismatch.toml settle --corner ss_cold --at gain_db=18 --samples 100 \
+	  --out build/sweeps/settle_mismatch 2>&1 | tee build/sweeps/settle_mismatch.log
 
 # What CI runs
 check: test signoff

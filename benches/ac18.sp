@@ -12,9 +12,11 @@ iecho 0 in dc 0 ac 1
 xboard in tester outp outn reset vdd 0 board gain_db={gain_db} test_on=0
 
 .include benches/hold.spice
+.control
+ac dec 20 100 300meg
+.endc
 .include benches/gates.ctl
 .control
-ac dec 20 100 1g
 let transimpedance = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames

@@ -17,7 +17,7 @@ xboard in tester outp outn reset vdd 0 board gain_db={gain_db} test_on=0
 
 .control
 save outp outn
-tran 0.1n 2.6u 0 0.25n
+tran 1n 1.6u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata echo.dat v(outp) v(outn)

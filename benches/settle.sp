@@ -12,7 +12,7 @@ xboard in tester outp outn reset vdd 0 board gain_db={gain_db} test_on=0
 
 .control
 save outp outn reset
-tran 0.5n 2.2u 0 1n
+tran 1n 2.2u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata settle.dat v(outp) v(outn) v(reset)

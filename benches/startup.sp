@@ -15,7 +15,7 @@ xboard in tester outp outn vdd vdd 0 board gain_db={gain_db} test_on=0
 op
 let stop = v(run_length)
 save i(vdd) vdd
-tran 2n $&stop 0 5n uic
+tran 5n $&stop 0 20n uic
 let supply_current = -i(vdd)
 set wr_singlescale
 set wr_vecnames

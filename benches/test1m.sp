@@ -11,9 +11,11 @@ vtester tester 0 dc 0 ac 1
 xboard in tester outp outn reset vdd 0 board gain_db={gain_db} test_on=1
 
 .include benches/hold.spice
-.include benches/gates.ctl
 .control
 ac lin 1 1meg 1meg
+.endc
+.include benches/gates.ctl
+.control
 let test_gain = (v(outp) - v(outn)) / v(tester)
 set wr_singlescale
 set wr_vecnames

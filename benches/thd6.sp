@@ -12,15 +12,17 @@ iecho 0 in dc 0 ac 1 sin(0 {echo_amp} 10meg 500n)
 xboard in tester outp outn reset vdd 0 board gain_db={gain_db} test_on=0
 
 .include benches/hold.spice
-.include benches/gates.ctl
 .control
 * input amplitude for 0.5 V peak differential, from the small-signal gain
 ac lin 1 10meg 10meg
+.endc
+.include benches/gates.ctl
+.control
 let amplitude = 0.5 / abs(v(outp) - v(outn))
 alterparam echo_amp = $&amplitude
 reset
 save outp outn
-tran 0.1n 2.5u 0 0.25n
+tran 1n 2.5u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata thd6.dat v(outp) v(outn)

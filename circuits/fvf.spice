@@ -1,6 +1,6 @@
 * Split-cascode flipped voltage follower (pfet super source follower, nfet shunt)
 
-.subckt fvf fvf_in fvf_out lb_o lb_i ib vdd vss
+.subckt fvf fvf_in fvf_out lb_o lb_i ib rst rst_b vdd vss
 
 * bias
 xdn ib ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ takes ib
@@ -14,6 +14,15 @@ xtop fvf_out pbf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1800 l=1.5 nf=30 ad=261 a
 xrib ib ibf vss sky130_fd_pr__res_high_po w=0.35 l=400  $ about 370 kOhm
 xcib ibf vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5  $ 2 pF
 xrpb pb pbf vss sky130_fd_pr__res_high_po w=0.35 l=43  $ about 40 kOhm, xtop's 20 pF gate is the capacitor
+
+* filter bypass, closed while rst is high
+* Both filters take microseconds to follow a supply ramp, so they are shorted through
+* the reset pulse. Switch charge left on ibf drains through xrib for about a microsecond
+* after release and moves fvf_out, so each switch has a half-size dummy on the filtered side.
+xsib ib rst ibf vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ 40 ns into xcib at sf_cold, ibf is too low for a pfet
+xsibd ibf rst_b ibf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ dummy, half of xsib
+xspb pb rst_b pbf vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt, pb is only 0.92 V at sf_cold, 100 ns into xtop's gate there
+xspbd pbf rst pbf vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ dummy, half of xspb
 
 * input and cascode
 * The cascode gate gc sits one diode drop below fvf_out, so M1 keeps a fixed Vsd

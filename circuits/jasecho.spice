@@ -13,7 +13,7 @@ xbias vdd vss pga_rst pga_rst_b ib_tia ib_fvf ib_pga ib_s2d vcm_ref vocm vblp vb
 
 xtia in test_in tia_o tia_i vcm_ref ib_tia tia_rst tia_rst_b test test_b vdd vss tia
 
-xfvf tia_i fvf_out fvf_o fvf_i ib_fvf vdd vss fvf
+xfvf tia_i fvf_out fvf_o fvf_i ib_fvf pga_rst pga_rst_b vdd vss fvf
 
 xpga fvf_out pga_o pga_i vcm_ref ib_pga pga_rst pga_rst_b sel12 sel12_b sel6 sel6_b
 + vblp vbln vdd vss pga

@@ -21,7 +21,7 @@ xnn fn inn tn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=4
 xpp fp gp tp tp sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ lvt, well at tail, gm about 0.6 mS
 xpn fn gn tp tp sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xnt tn ib vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ 100 uA, wide for low vdsat at 1.62 V
-xpc tp lbcm_i vdd vdd sky130_fd_pr__pfet_01v8 w=104 l=0.5 nf=8 ad=15.08 as=18.85 pd=106.32 ps=132.9 $ about 107 uA at balance, 5.2x xcd1
+xpc tp lbcm_i vdd vdd sky130_fd_pr__pfet_01v8 w=99.2 l=0.5 nf=8 ad=14.38 as=17.98 pd=101.52 ps=126.9 $ 6.2x xcd1, balanced at equal cmfb currents
 xkp fp ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 5 uA keep-alive
 xkn fn ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
@@ -51,8 +51,8 @@ xccn zn lbn sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8
 xct1 tc1 ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 20 uA a side
 xct2 tc2 ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xrdeg tc1 tc2 vss sky130_fd_pr__res_high_po w=0.35 l=9.4 $ 10k, halves the cm loop gain for phase margin
-xc1 lbcm_o cms tc1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, low vgs at vocm 0.81 V
-xc2 cd2 vocm tc2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xc1 lbcm_o cms tc1 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ lvt and wide, low vgs leaves the tails 100 mV at 1.62 V
+xc2 cd2 vocm tc2 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 xcd1 lbcm_o lbcm_o vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 20 uA diode, pole far above the cm crossover
 xcd2 cd2 cd2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 

@@ -8,10 +8,10 @@ xnp pbias ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=
 xpbias pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.4 l=0.5 ad=1.28 as=1.28 pd=9.38 ps=9.38  $ tail density
 xpnbias nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.4 l=0.5 ad=1.28 as=1.28 pd=9.38 ps=9.38  $ 10 uA
 xnrep nbias nbias nfloor vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=0.35 ad=1.22 as=1.22 pd=8.98 ps=8.98  $ N input at pair density
-xrfloor nfloor vss vss sky130_fd_pr__res_high_po w=0.69 l=68  $ pair source near 0.35 V
+xrfloor nfloor vss vss sky130_fd_pr__res_high_po w=0.69 l=40  $ pair source 0.17 to 0.28 V, Vds for xnin and xntail
 xpncas ncas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.4 l=0.5 ad=1.28 as=1.28 pd=9.38 ps=9.38  $ 10 uA
-xncd ncas ncas cfloor vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ dense, leaves Vds on the N pair
-xrcfloor cfloor vss vss sky130_fd_pr__res_high_po w=0.69 l=68  $ copy of xrfloor
+xncd ncas ncas cfloor vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ dense, leaves Vds on the N pair
+xrcfloor cfloor vss vss sky130_fd_pr__res_high_po w=0.69 l=52  $ N cascode and pair margins equal at ff_hot
 xnpcas pcas ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA out of source_p
 xpcd pcas pcas source_p source_p sky130_fd_pr__pfet_01v8_lvt w=1.7 l=0.5 ad=0.493 as=0.493 pd=3.98 ps=3.98  $ P cascode gate, tracks source_p
 
@@ -38,16 +38,24 @@ xpin pdrain_in in source_p source_p sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=
 xpcm pdrain_cm vcm_ref source_p source_p sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=20 ad=29.0 as=31.9 pd=205.8 ps=226.4  $ matches xpin
 xpcin mirror pcas pdrain_in source_p sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=20 ad=29.0 as=31.9 pd=205.8 ps=226.4  $ cascode, low Vdsat
 xpccm first pcas pdrain_cm source_p sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=20 ad=29.0 as=31.9 pd=205.8 ps=226.4  $ cascode
+xpdummy1 source_p source_p source_p source_p sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2  $ array ends
+xpdummy2 source_p source_p source_p source_p sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2
+xpdummy3 source_p source_p source_p source_p sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2
+xpdummy4 source_p source_p source_p source_p sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2
 xncin mirror ncas ndrain_in vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.35 nf=8 ad=13.9 as=17.4 pd=98.3 ps=122.9  $ cascode
 xnccm first ncas ndrain_cm vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.35 nf=8 ad=13.9 as=17.4 pd=98.3 ps=122.9  $ cascode
 xnin ndrain_in ngate_in source_n vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.35 nf=8 ad=13.9 as=17.4 pd=98.3 ps=122.9  $ gm/Id 18, lvt for low 1/f noise
 xncm ndrain_cm ngate_cm source_n vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.35 nf=8 ad=13.9 as=17.4 pd=98.3 ps=122.9  $ matches xnin
+xndummy1 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.35 nf=2 ad=3.48 as=6.96 pd=24.6 ps=49.2  $ array ends
+xndummy2 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.35 nf=2 ad=3.48 as=6.96 pd=24.6 ps=49.2
+xndummy3 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.35 nf=2 ad=3.48 as=6.96 pd=24.6 ps=49.2
+xndummy4 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.35 nf=2 ad=3.48 as=6.96 pd=24.6 ps=49.2
 * The N tail is driven from the mirror node, so the N pair takes exactly the
 * current of the P pair and the in-side signal reaches the first node.
-xntail source_n mirror vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.3 ps=102.9  $ density of xnout, mirror sits near first
+xntail source_n mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=66.3 ps=82.9  $ lvt, mirror near 0.66 V clears the P cascode at ff_hot
 
 * output stage
-xnout ota_out first vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=6 ad=6.96 as=9.28 pd=49.7 ps=66.3  $ 3.3 mS, output pole above the loop crossover
+xnout ota_out first vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.5 nf=6 ad=5.22 as=6.96 pd=37.7 ps=50.3  $ density of xntail, first sits near mirror
 xpout ota_out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=1 nf=40 ad=58.0 as=60.9 pd=411.6 ps=432.2  $ about 250 uA, L 1 for gain
 xcc first comp sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ 0.8 pF, GBW
 xrz comp ota_out vss sky130_fd_pr__res_high_po w=1.41 l=4.5  $ 1.3 kOhm, zero near the loop crossover
@@ -56,28 +64,30 @@ xrz comp ota_out vss sky130_fd_pr__res_high_po w=1.41 l=4.5  $ 1.3 kOhm, zero ne
 * In reset the output drives the 1.6 pF input node, so a larger Miller capacitor
 * is switched in. Its resistor sets rz in parallel near 1/gm of xnout, which
 * keeps the feedforward through the capacitors small at ss_cold.
-xccr first comp_reset sky130_fd_pr__cap_mim_m3_1 w=60 l=60  $ 7.2 pF
+xccr first comp_reset sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4  $ 7.2 pF, four plates at the kit's 30 um limit
 xrzr comp_reset switch_reset vss sky130_fd_pr__res_high_po w=1.41 l=0.93  $ 490 Ohm
 xscn switch_reset tia_rst ota_out vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7  $ lvt, gate drive at ss_cold
 xscp switch_reset tia_rst_b ota_out vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=8 ad=11.6 as=14.5 pd=82.3 ps=102.9
 
 * feedback
-xrf in tia_out vss sky130_fd_pr__res_high_po w=1.41 l=85.6  $ 20 kOhm
+* Rf and Rtest are drawn as four 20.5 um segments each, interleaved, with a dummy at
+* each end. The four heads (278 Ohm each) and 82 um of body make 20 kOhm.
+xrf1 in feedback_1 vss sky130_fd_pr__res_high_po w=1.41 l=20.5  $ 20 kOhm in four
+xrf2 feedback_1 feedback_2 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
+xrf3 feedback_2 feedback_3 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
+xrf4 feedback_3 tia_out vss sky130_fd_pr__res_high_po w=1.41 l=20.5
+xrdummy1 vss vss vss sky130_fd_pr__res_high_po w=1.41 l=20.5  $ array ends
+xrdummy2 vss vss vss sky130_fd_pr__res_high_po w=1.41 l=20.5
 xcf in tia_out sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ 130 fF, margin with the FVF at ff_hot, Rf Cf pole 51 MHz at ss_hot
 xsrfn in tia_rst tia_out vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2  $ Srf, lvt for gate drive at ss_cold
 xsrfp in tia_rst_b tia_out vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
 
 * test path
-xrtest in test_far vss sky130_fd_pr__res_high_po w=1.41 l=85.6  $ same as Rf
+xrtest1 in test_1 vss sky130_fd_pr__res_high_po w=1.41 l=20.5  $ same as Rf
+xrtest2 test_1 test_2 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
+xrtest3 test_2 test_3 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
+xrtest4 test_3 test_far vss sky130_fd_pr__res_high_po w=1.41 l=20.5
 xstn test_far test test_in vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.35 nf=8 ad=11.6 as=14.5 pd=82.3 ps=102.9  $ Stest, Ron under 0.3% of Rtest
 xstp test_far test_b test_in vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
-
-* wire load, estimate
-cwin in vss 20f
-cwout ota_out vss 10f
-cwtia tia_out vss 10f
-cwfirst first vss 5f
-cwmirror mirror vss 5f
-cwsource source_p vss 5f
 
 .ends

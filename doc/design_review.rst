@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and who
-worked concrete cases through it. Each fault they could show is listed below with the change it
-caused and the run that covers it. A second set of cases, raised later against the plan, follows
+The plan was checked before any circuit was drawn by working concrete cases through it at the
+worst corner: headroom, range, stability and start-up with real loads, the logic's sequences and
+the CPU time of the longest run. Each fault that a failing case could show is listed below with
+the change it caused and the run that covers it. Three more cases raised against the plan follow
 as SR-1 to SR-3.
 
 .. list-table::
@@ -42,9 +43,9 @@ as SR-1 to SR-3.
      - With every switch released at once, a quarter millivolt at tia_out when the PGA opens is
        frozen as 4 mV at the output, and a 100 kHz bleed moves half of it by 2 us.
      - The control logic opens the PGA, then the TIA, then the S2D, each at least 20 ns after the
-       previous one at ff_hot, from chains of sky130_fd_sc_hd__dlygate4sd3_1. Bleed corners are
-       10 kHz or lower.
-     - settle at every gain and corner
+       previous one at ff_hot. The gaps come from two RC release delays (circuits/release.spice,
+       see AR-1). Bleed corners are 10 kHz or lower.
+     - settle at every gain and corner; release_gap at every corner
    * - DR-5
      - major
      - A switch tying ``in`` to a separate reference leaves the TIA's offset as a step across the
@@ -56,10 +57,12 @@ as SR-1 to SR-3.
      - blocker
      - The gain and test latches hold while reset is low, so a DC solution with reset low lands
        on an arbitrary latch state.
-     - The latches close on reset's falling edge before any switch moves. The test board sets
-       the select levels by ``.nodeset`` from gain_db and test_on, and benches/gates.ctl stops
-       the run with no figure when a select gate is more than 5% of vdd off its rail.
-     - ac18, noise18, test1m and loops print gate_sel12, gate_sel6 and gate_test
+     - The latches close on reset's falling edge before any switch moves. Every bench that solves
+       a DC point with reset low ties each latch's storage node to its pin level
+       (benches/hold.spice, see AR-3), and benches/gates.ctl stops the run with no figure when a
+       select gate is more than 5% of vdd off its rail.
+     - ac18, noise18, test1m, thd6, loops, psrr18 and headroom print gate_sel12, gate_sel6 and
+       gate_test
    * - DR-7
      - major
      - The test-path budget left out the FVF, allowed down to 0.97, so the worst case was 0.75 dB.
@@ -139,9 +142,9 @@ as SR-1 to SR-3.
 Changes after the plan
 ----------------------
 
-The chain as built departs from the plan in the ways below. A reviewer who had no part in the
-design read the requirements, the plan and the circuits, worked cases through each change with
-ngspice at the corners named, and reported one fault (AR-6). The other changes were found sound.
+The chain as built departs from the plan in the ways below. Each change was checked against the
+requirements, the plan and the circuits by working cases through it with ngspice at the corners
+named. That check found one fault (AR-6); the other changes held.
 
 .. list-table::
    :header-rows: 1
@@ -161,7 +164,7 @@ ngspice at the corners named, and reported one fault (AR-6). The other changes w
        logic, which ORs reset in so every switch still closes at once. Gaps of 25 ns at ff_hot,
        33 ns at tt and 51 ns at sf_cold. A reset pulse shorter than 100 ns leaves the RC partly
        charged (a 40 ns pulse gives an 18 ns gap at ff_hot), so reset must be held high for at
-       least 100 ns.
+       least 100 ns; RV-2 later raised that minimum to 1 us.
      - settle at every gain and corner; the minimum reset width is in the pin table of the
        README
    * - AR-2
@@ -201,3 +204,115 @@ ngspice at the corners named, and reported one fault (AR-6). The other changes w
        the 10 fF that the pair adds across each feedback capacitor taken off the PGA's
        always-on unit and off each Cfs.
      - baseline_shift, every corner
+
+Review of the first chain
+-------------------------
+
+The first chain met every row of the specification at all five corners on the schematic. It was
+then checked again from its netlists, operating points and waveforms (commit 994f29f) for faults
+that those rows do not show. Each case below has a run or row that fails if it comes back.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - RV-1
+     - major
+     - 10 mV of ripple on vdd at 0.1, 1 and 10 MHz gave 74 to 85 mV of differential output at
+       18 dB (supply to output +17 to +19 dB). It entered in OTA2, whose signal-side P gate sat
+       on the quiet summing node while the reference side's followed vdd through 2 pF.
+     - OTA2's reference side is now a copy of the signal side: its input sits on its own
+       summing node (sum_ref) with 12 Cu to vcm_ref, the same reset switch and bleed, and an
+       equal P-gate network. The P pair runs from its own tail. The PGA alone went from 4.2 V/V
+       to 1 to 9 mV/V below 1 MHz. Still open: the chain reads 16 to 17 dB at 0.1 and 1 MHz and
+       -3 dB at 10 MHz at tt, where tia_out carries 60 mV/V against vcm_ref.
+     - psrr18 at every corner (signoff/pending)
+   * - RV-2
+     - major
+     - After a 1 us supply ramp with reset low, vcm_ref charged through its 8 MOhm filter for
+       48 us, and one 200 ns reset left the output 0.5 V off at tt and the chain without gain at
+       ss_cold.
+     - A window comparator in the bias cell shorts the filter while vcm_ref is more than 27 to
+       36 mV from its tap, the divider runs at 80 uA, the filter bypass is about 0.5 kOhm, the
+       FVF's and the PGA's bias filters are shorted while the PGA is in reset, and the minimum
+       reset width is 1 us.
+     - powerup_gain and powerup_baseline at both ramps, every corner
+   * - RV-3
+     - major
+     - The bleed's current saturated near 0.2 nA, so the PGA had a railed second DC state, and a
+       strong echo without a reset left the output baseline 49 mV off at tt and 159 mV at
+       ff_hot until the next reset.
+     - Open. A bleed of two halves, each a series pair whose gates sit one diode drop below their
+       own outer terminal, met the overload rows at every corner, but with it the DC point with
+       reset low no longer converged at ss_cold and sf_cold (test_gain read -26.8 dB at 18 dB)
+       and 22 of 100 mismatch samples at ss_cold solved the railed state. The first bleed stays
+       until a cell meets both.
+     - overload_baseline, overload_gain, baseline_shift, and gain18_mismatch (signoff/pending)
+   * - RV-4
+     - major
+     - At ff_hot OTA1's tail carries 637 uA and its N tail held mirror and first at 0.76 V. The
+       P cascodes sat 17 and 13 mV inside triode, the N cascodes had 36 and 32 mV, and the N
+       pair had 48 mV at sf_cold. The open-loop gain read 59 dB at ff_hot.
+     - xntail and xnout are nfet_01v8_lvt (64 and 36 um at L 0.5), which puts mirror and first
+       near 0.66 V, and shorter N floor resistors lower the N stack. The smallest margin is
+       60 mV (xntail, ss_hot), and a_ota1_db reads 63.5 dB at ff_hot.
+     - headroom_tia at every gain and corner; a_ota1_db in loops
+   * - RV-5
+     - major
+     - At 1.62 V OTA2's tail had 21 to 28 mV beyond Vdsat, its bias sink xnpc 18 mV, its input
+       pair 46 mV at sf_cold. The S2D's CMFB tails had 23 mV at ss_hot, and its output common
+       mode sat 27 mV below vocm at ff_hot.
+     - OTA2: wider mirrors, N tail 160/0.25, and the bias replicas hung from 42 kOhm drops so
+       the new P tail keeps its Vds. S2D: CMFB input pair three times wider and xpc at 99.2 um,
+       which balances the CMFB at nearly equal branch currents; the output common mode is now
+       within 11 mV of vocm.
+     - headroom_pga and headroom_s2d at every gain and corner, from benches/headroom.sp
+   * - RV-6
+     - minor
+     - tia_rst_b rose 1.3 ns after tia_rst fell at ff_hot and sf_cold, because one nor2_1
+       drove about 120 um of PMOS gate while an or2_0 drove the NMOS side, so the switch
+       charges did not cancel.
+     - Each reset pair is an explicit or2 and nor2 of the kit on the same inputs, sized for its
+       load: or2_4 and nor2_8 for the TIA, or2_1 and nor2_2 for the PGA, or2_1 and nor2_1 for the
+       S2D. The largest skew is 0.08 ns over tt, ff_hot and sf_cold with the drawn TIA.
+     - switch_skew (at most 0.25 ns) and release_gap (at least 20 ns), bench release, every
+       corner
+   * - RV-7
+     - major
+     - CI cost 160 CPU-minutes, which a 2-core machine cannot finish within CI's limit once the
+       extracted TIA is added.
+     - Separate DC points dropped, step limits and sweeps set from what each figure needs, the
+       loop bench runs only the loops that each run's rows judge, and the crossings are read by
+       a local cubic. doc/ci_cost.md shows every figure before and after.
+     - the CPU time that .ci/run prints, recorded in the README
+   * - RV-8
+     - minor
+     - `make typical` ran the 100 mismatch samples at tt, took over 30 minutes, printed nothing
+       while a bench ran and only the row lines after.
+     - `make typical` runs every bench at tt with no samples, several at a time, says which
+       bench is running and prints every figure of every run.
+     - `make typical`
+   * - RV-9
+     - minor
+     - The assembled cells netlist held subcircuit bleed twice, and every run log warned of the
+       redefinition.
+     - None in the design. signoff writes a shared child into each parent cell that calls it
+       (pga and s2d both call bleed), and ngspice keeps the first copy. Both copies come from
+       circuits/bleed.spice, and a test holds every subcircuit to one definition in the
+       project's files.
+     - tests/test_netlists.py
+   * - RV-10
+     - minor
+     - The README gave no source or typical value per figure and named its run by date alone,
+       listed scipy though nothing imports it, and left tests/ and .ci/ out of its folder
+       table. DR-4 and DR-6 still described delay-cell chains and .nodeset, and this table said
+       that reviewers worked the cases rather than what was done.
+     - README results with typical and worst value, source and the run's date, commit and
+       verdict; scipy dropped; the folder table completed; DR-4, DR-6 and the introduction
+       rewritten.
+     - README, this file

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bandwidth, loopgain, spectrum, transient
+from . import bandwidth, loopgain, spectrum, supply, tia, transient
 from .wrdata import BenchDataError, read, vector
 
 RF_OHM = 20e3
@@ -105,6 +105,38 @@ def settle(folder: Path) -> dict[str, float]:
     return {"settle_ns": transient.settle_time(time, output, edge, 2e-6, 2e-3) * 1e9}
 
 
+def crossing_time(time: np.ndarray, signal: np.ndarray, level: float, rising: bool) -> float:
+    """First time the signal crosses level in the given direction, interpolated."""
+    if rising:
+        index = np.nonzero((signal[:-1] < level) & (signal[1:] >= level))[0]
+    else:
+        index = np.nonzero((signal[:-1] >= level) & (signal[1:] < level))[0]
+    if len(index) == 0:
+        raise BenchDataError(f"no {'rising' if rising else 'falling'} crossing of {level:.3g} V")
+    k = index[0]
+    return float(time[k] + (level - signal[k]) / (signal[k + 1] - signal[k]) * (time[k + 1] - time[k]))
+
+
+def release(folder: Path) -> dict[str, float]:
+    """Gaps between the PGA, TIA and S2D releases, and the skew of each N and P drive."""
+    time, vectors = read(folder / "release.dat")
+    supply = float(np.max(vector(vectors, "v(reset)", "release.dat")))
+    half = supply / 2
+    edges = {}
+    figures = {}
+    for switch in ("pga", "tia", "s2d"):
+        path = f"v(xboard.xchip.xcore.{switch}_rst"
+        fall = crossing_time(time, vector(vectors, path + ")", "release.dat"), half, rising=False)
+        rise = crossing_time(time, vector(vectors, path + "_b)", "release.dat"), half, rising=True)
+        edges[switch] = 0.5 * (fall + rise)
+        figures[f"skew_{switch}_ns"] = (rise - fall) * 1e9
+    figures["gap_pga_tia_ns"] = (edges["tia"] - edges["pga"]) * 1e9
+    figures["gap_tia_s2d_ns"] = (edges["s2d"] - edges["tia"]) * 1e9
+    figures["gap_ns"] = min(figures["gap_pga_tia_ns"], figures["gap_tia_s2d_ns"])
+    figures["skew_ns"] = max(abs(figures[f"skew_{switch}_ns"]) for switch in ("pga", "tia", "s2d"))
+    return figures
+
+
 def echo(folder: Path) -> dict[str, float]:
     gain_db = gain_setting(folder)
     time, output = differential(folder, "echo.dat")
@@ -144,9 +176,17 @@ def loop_runs(folder: Path, loop: str, mode: str) -> tuple[np.ndarray, np.ndarra
 
 
 def loops(folder: Path) -> dict[str, float]:
+    """Phase margins with reset low and high.
+
+    A run at a set gain holds the PGA loop alone; the deck's own run holds every other loop.
+    """
     figures = {}
     ota = {"tia": "a_ota1_db", "pga": "a_ota2_db", "s2d": "a_ota3_db"}
-    names = {"tia": "tia", "fvf": "fvf", "pga": "pga", "s2d": "s2d", "s2dcm": "cmfb"}
+    if "SIGNOFF_GAIN_DB" in os.environ:
+        gain_setting(folder)
+        names = {"pga": "pga"}
+    else:
+        names = {"tia": "tia", "fvf": "fvf", "s2d": "s2d", "s2dcm": "cmfb"}
     for loop, figure in names.items():
         margins = []
         for mode in ("run", "reset"):
@@ -169,7 +209,60 @@ def startup(folder: Path) -> dict[str, float]:
     return {"idd_ma": final * 1e3, "ready_us": ready * 1e6}
 
 
-BENCHES = {f.__name__: f for f in (ac18, noise18, thd6, power, test1m, settle, echo, burst, loops, startup)}
+def psrr18(folder: Path) -> dict[str, float]:
+    frequency, vectors = read(folder / "psrr18.dat")
+    output = vector(vectors, "output", "psrr18.dat")
+    ripple = vector(vectors, "supply", "psrr18.dat")
+    figures = {f"psrr_{name}_db": supply.rejection_db(frequency, output, ripple, hz)
+               for name, hz in (("100k", 1e5), ("1m", 1e6), ("10m", 1e7))}
+    return {"psrr_db": min(figures.values()), **figures}
+
+
+def overload(folder: Path) -> dict[str, float]:
+    """Baseline from 2 us after the overload against before it, and the echo after it against the one before."""
+    time, output = differential(folder, "overload.dat")
+    shift = supply.baseline_shift(time, output, before=(0.6e-6, 0.95e-6), after=(4.4e-6, 4.85e-6))
+    before = transient.tone_amplitude(time, output, 10e6, 1.2e-6, 1.9e-6)
+    after = transient.tone_amplitude(time, output, 10e6, 5.1e-6, 5.8e-6)
+    peak = transient.tone_amplitude(time, output, 10e6, 2.15e-6, 2.35e-6)
+    return {
+        "baseline_shift_mv": shift * 1e3,
+        "gain_change_db": float(20 * np.log10(after / before)),
+        "gain_error_db": float(20 * np.log10(after / (FULL_SCALE_PEAK_V / 2))),
+        "overload_vpp_diff": 2 * peak,
+    }
+
+
+def powerup(folder: Path) -> dict[str, float]:
+    from . import powerup as powerup_release
+
+    runs = []
+    for name in ("powerup_main.dat", "powerup_reference.dat"):
+        time, vectors = read(folder / name)
+        output = vector(vectors, "v(outp)", name) - vector(vectors, "v(outn)", name)
+        runs.append(powerup_release.after_release(time, output, vector(vectors, "v(reset)", name)))
+    return powerup_release.figures(runs[0], runs[1], FULL_SCALE_PEAK_V / 2)
+
+
+HEADROOM_BLOCKS = ("tia", "fvf", "pga", "s2d")
+
+
+def headroom(folder: Path) -> dict[str, float]:
+    """Smallest |Vds| - |Vdsat| of each block, from the replica margins m_BLOCK_DEVICE in mV."""
+    _, vectors = read(folder / "headroom.dat")
+    figures = {}
+    for block in HEADROOM_BLOCKS:
+        margins = {name: float(values[0]) for name, values in vectors.items() if name.startswith(f"m_{block}_")}
+        if not margins:
+            raise BenchDataError(f"headroom.dat: no margins for {block}")
+        worst = min(margins, key=margins.get)
+        print(f"headroom {block}: tightest {worst[len(block) + 3:]}", file=sys.stderr)
+        figures[f"margin_{block}_mv"] = margins[worst]
+    return figures
+
+
+BENCHES = {f.__name__: f for f in (ac18, noise18, thd6, power, test1m, settle, echo, burst, loops, startup,
+                                   psrr18, overload, powerup, headroom, release, tia.tia_bw)}
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -2,16 +2,22 @@
 
 import numpy as np
 
+from .interpolate import crossing as cubic_crossing
+
 
 def crossing(frequency: np.ndarray, level_db: np.ndarray, target_db: float, start: int, step: int) -> float | None:
-    """Walk from index start in direction step to the first point under target_db; log-interpolate."""
+    """Walk from index start in direction step to the first point under target_db.
+
+    The crossing itself comes from a cubic in log frequency through the points around it. A
+    straight line between points twenty a decade apart read 0.3% low at the upper corner.
+    """
     index = start
+    log_f = np.log10(frequency)
     while 0 <= index + step < len(frequency):
         here, there = level_db[index], level_db[index + step]
         if there < target_db <= here:
-            share = (here - target_db) / (here - there)
-            log_f = np.log10(frequency[index]) + share * (np.log10(frequency[index + step]) - np.log10(frequency[index]))
-            return float(10**log_f)
+            left = min(index, index + step)
+            return float(10 ** cubic_crossing(log_f, level_db, left, target_db))
         index += step
     return None
 

@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from . import interpolate
+
 
 def tian(v_voltage_run: np.ndarray, i_voltage_run: np.ndarray, v_current_run: np.ndarray,
          i_current_run: np.ndarray) -> np.ndarray:
@@ -31,8 +33,8 @@ def phase_margin(frequency: np.ndarray, loop: np.ndarray) -> dict[str, float]:
     if magnitude[0] < 1.0 or len(below) == 0 or result["positive_at_dc"]:
         return result
     index = below[0]
-    share = (np.log(magnitude[index])) / (np.log(magnitude[index]) - np.log(magnitude[index + 1]))
-    log_f = np.log10(frequency[index]) + share * (np.log10(frequency[index + 1]) - np.log10(frequency[index]))
-    crossing_phase = phase[index] + share * (phase[index + 1] - phase[index])
-    result.update(crossing_found=1.0, margin_deg=float(180.0 + crossing_phase), unity_hz=float(10**log_f))
+    log_f = np.log10(frequency)
+    log_f_unity = interpolate.crossing(log_f, np.log(magnitude), index, 0.0)
+    crossing_phase = interpolate.value_at(log_f, phase, index, log_f_unity)
+    result.update(crossing_found=1.0, margin_deg=float(180.0 + crossing_phase), unity_hz=float(10**log_f_unity))
     return result

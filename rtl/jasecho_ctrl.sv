@@ -41,12 +41,16 @@ module jasecho_ctrl #(
 
   jasecho_delay #(.Cells(LeadCells)) lead_delay (.a(reset), .x(pga_late));
 
-  assign pga_rst   = reset | pga_late;
-  assign tia_rst   = reset | tia_late;
-  assign s2d_rst   = reset | s2d_late;
-  assign pga_rst_b = ~pga_rst;
-  assign tia_rst_b = ~tia_rst;
-  assign s2d_rst_b = ~s2d_rst;
+  // Switch drivers. Each pair is an or2 and a nor2 on the same inputs, sized so that its two
+  // edges cross mid-rail within 0.1 ns of each other at tt, ff_hot and sf_cold, and the N and
+  // P switch charges cancel. The TIA pair drives about 60 um of nfet and 120 um of pfet gate
+  // and the drawn wiring to them, the PGA pair also the bias cell's and the FVF's bypasses.
+  (* keep *) sky130_fd_sc_hd__or2_1 pga_rst_drive (.A(reset), .B(pga_late), .X(pga_rst));
+  (* keep *) sky130_fd_sc_hd__nor2_2 pga_rst_b_drive (.A(reset), .B(pga_late), .Y(pga_rst_b));
+  (* keep *) sky130_fd_sc_hd__or2_4 tia_rst_drive (.A(reset), .B(tia_late), .X(tia_rst));
+  (* keep *) sky130_fd_sc_hd__nor2_8 tia_rst_b_drive (.A(reset), .B(tia_late), .Y(tia_rst_b));
+  (* keep *) sky130_fd_sc_hd__or2_1 s2d_rst_drive (.A(reset), .B(s2d_late), .X(s2d_rst));
+  (* keep *) sky130_fd_sc_hd__nor2_1 s2d_rst_b_drive (.A(reset), .B(s2d_late), .Y(s2d_rst_b));
 
   // Cf bank thermometer: 00 6 dB, 01 12 dB, 1x 18 dB
   assign sel12   = ~gain_q[1];

@@ -189,6 +189,7 @@ def test_loops_reports_the_lower_margin(monkeypatch, worse):
         second = 3e7 if mode == worse else 3e9
         return frequency, 1e4 / (1 + s / (2 * np.pi * 1e4)) / (1 + s / (2 * np.pi * second))
 
+    monkeypatch.delenv("SIGNOFF_GAIN_DB", raising=False)
     monkeypatch.setattr(bench, "loop_runs", fake_runs)
     figures = bench.loops(Path("."))
     assert figures["pm_tia_deg"] == figures[f"pm_tia_{worse}_deg"]
@@ -234,3 +235,62 @@ def test_burst_baseline_shift_of_a_known_step(tmp_path, shift):
     figures = bench.burst(tmp_path)
     assert figures["baseline_shift_mv"] == pytest.approx(shift * 1e3, abs=0.05)
     assert figures["burst_vpp_diff"] == pytest.approx(0.9, rel=0.01)
+
+
+# coarse sweeps
+
+def test_corners_from_twenty_points_a_decade():
+    frequency = np.logspace(2, np.log10(300e6), 131)
+    found = bandwidth.corners(frequency, band_pass(frequency, 5e3, 40e6))
+    dense = np.logspace(3, 9, 3_000_001)
+    level = np.abs(band_pass(dense, 5e3, 40e6))
+    inside = dense[level >= level.max() / np.sqrt(2)]
+    assert found["f_low_hz"] == pytest.approx(inside[0], rel=2e-4)
+    assert found["f_high_hz"] == pytest.approx(inside[-1], rel=2e-4)
+
+
+def test_phase_margin_from_twenty_points_a_decade():
+    fine = np.logspace(3, np.log10(2e9), 8001)
+    coarse = np.logspace(3, np.log10(2e9), 127)
+
+    def loop(frequency):
+        s = 2j * np.pi * frequency
+        return 3e3 / (1 + s / (2 * np.pi * 3e4)) / (1 + s / (2 * np.pi * 1.2e8)) / (1 + s / (2 * np.pi * 6e8))
+
+    exact = loopgain.phase_margin(fine, loop(fine))
+    found = loopgain.phase_margin(coarse, loop(coarse))
+    assert found["margin_deg"] == pytest.approx(exact["margin_deg"], abs=0.05)
+    assert found["unity_hz"] == pytest.approx(exact["unity_hz"], rel=1e-3)
+    assert 40 < exact["margin_deg"] < 70
+
+
+@pytest.mark.parametrize("gain, expected", [("6", {"pga"}), ("18", {"pga"}),
+                                            (None, {"tia", "fvf", "s2d", "cmfb"})])
+def test_loops_reads_the_loops_of_its_run(monkeypatch, gain, expected):
+    frequency = np.logspace(3, 10, 71)
+    s = 2j * np.pi * frequency
+    asked = []
+
+    def fake_runs(folder, loop, mode):
+        asked.append(loop)
+        return frequency, 1e4 / (1 + s / (2 * np.pi * 1e4)) / (1 + s / (2 * np.pi * 3e8))
+
+    if gain is None:
+        monkeypatch.delenv("SIGNOFF_GAIN_DB", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_GAIN_DB", gain)
+    monkeypatch.setattr(bench, "loop_runs", fake_runs)
+    figures = bench.loops(Path("."))
+    found = {name[3:-4] for name in figures if name.startswith("pm_") and name.count("_") == 2}
+    assert found == expected
+    assert set(asked) == ({"pga"} if gain else {"tia", "fvf", "s2d", "s2dcm"})
+
+
+@pytest.mark.parametrize("gain", ["12", None])
+def test_loops_fails_without_a_result_file(tmp_path, monkeypatch, gain):
+    if gain is None:
+        monkeypatch.delenv("SIGNOFF_GAIN_DB", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_GAIN_DB", gain)
+    with pytest.raises(BenchDataError):
+        bench.loops(tmp_path)

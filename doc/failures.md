@@ -1,7 +1,8 @@
 # Design failures
 
 Each entry is a failure met while building the chain, with its cause and the fix. Figures are
-from the schematic (no layout is extracted yet) at the corner named.
+from the schematic at the corner named, unless an entry names the extracted layout. Entries marked
+open are rows that still miss; they stand in signoff/pending.
 
 ## Delay-cell release chains stalled every DC point
 
@@ -114,3 +115,153 @@ stepping lands in, not what the chip does after a reset. The PGA's only DC path 
 the bleed, whose current saturates at about 0.2 nA, which leaves the DC point weakly held. This
 stays open: the row passes at 0.99 against 0.98, and a DC point that starts from the reset state
 is the fix to try next.
+
+## Supply ripple entered OTA2 through one P gate
+
+psrr18 read -18.3 dB at tt: the PGA's signal-side P gate sat on the quiet summing node through
+its coupling capacitor, while the reference side's followed vdd through 2 pF, so vdd modulated
+one side's Vsg only.
+
+Fix: the reference side copies the signal side, with its own summing node (sum_ref, 12 Cu to
+vcm_ref), reset switch, bleed and P-gate network. The PGA alone went from 4.2 V/V of supply to
+pga_out to 0.8 to 9 mV/V below 1 MHz.
+
+## 10 MHz ripple through the P common-mode current
+
+After the copy, the PGA alone still passed 36 to 50 mV/V at 10 MHz, all of it from the P inputs,
+whose sources sat on vdd. Fix: the P pair runs from its own tail. A first bias cut left that tail
+with 5 mV of margin and pcas at 0.08 V. The bias replicas now hang from 42 kOhm drops, and the P
+cascodes are lvt with their wells on their sources.
+
+## Bleeds pumped charge under an overload
+
+With the first symmetric bleed, an input of five times full scale at 18 dB left the output
+baseline 49 mV off at tt and 159 mV at ff_hot until the next reset, because the bleed's current
+saturates near 0.2 nA and the swing pumps its middle node. A bleed bounded in both directions but
+without a return current still read -40.7 mV in overload at tt, with its middle node pumped by
+170 mV. Bounded halves with a return current read +23.3 mV in burst at tt, 11.3 mV of it at
+pga_out, through the middle node.
+
+Attempt: two halves with 130 fF from the middle node to vss, so the half on the swinging side
+pumps into that capacitor and the other half sees two quiet nodes. overload read +0.70 mV at tt
+and +2.34 mV at ff_hot. With that cell, though, the DC point with reset low failed gmin
+stepping, true gmin stepping and source stepping at ss_cold and sf_cold, fell back to a transient
+DC point and solved the railed state, and test_gain read -26.8 dB at ss_cold and 18 dB. The
+first bleed was put back, and the overload rows stay open.
+
+## A large capacitor in the middle of the bleed peaked
+
+In the same bleed of two halves, with 2 pF from the bleed's middle node to vss, ac18 at tt read a 763 kOhm peak near 3 kHz, and
+the computed upper -3 dB point fell to 3.2 kHz: the T of two bleed halves and a capacitor to
+ground resonates with Cf. Fix: 130 fF, half the smallest Cf, which gives a 356 kOhm mid-band with
+no peak.
+
+## Wider plate holds cost TIA margin
+
+Holds of 4 and 8 um on the PGA's off plates took pm_tia at tt from 67.7 to 48.3 degrees. Their
+resistance in series with the off units loads the FVF and through it the TIA loop. Fix: nfet
+holds of 1 um only.
+
+## Railed PGA state over mismatch (open)
+
+With the bleed halves (since reverted), 22 of 100 mismatch samples of ac18 at ss_cold solve a DC point with the
+PGA output near 0.19 V (sample 84: sum 13 mV above sum_ref). bw18_mismatch still reads 1.00,
+because each sample's passband is taken against its own peak, so the project row gain18_mismatch
+now holds every sample's mid-band gain. Halving the bleed's return current did not clear samples
+84, 26 and 45 and moved sample 89 into the railed state. The cause is not found yet.
+
+## vcm_ref lagged a power-up with reset low
+
+With reset held low through the supply ramp, vcm_ref charged through its 8 MOhm filter for
+48 us. The first powerup bench (1 us ramp, 100 ns reset) read an echo 12.6 dB low and a baseline
+317 mV off at tt. A comparator that shorted the filter only while vcm_ref was low was not enough,
+because with reset low the blocks' coupling capacitors pushed vcm_ref 54 mV above its tap.
+
+Fix: a window comparator shorts the filter while vcm_ref is more than 27 to 36 mV from its tap
+(over the five corners), in either direction. Inside the window the switch is off, so the filter
+is untouched in normal operation.
+
+## A 100 ns reset could not recharge vcm_ref
+
+The first reset after power-up moves the TIA's input and N gates, and their coupling capacitors
+pulled vcm_ref and the 22 kOhm divider tap down by 10 to 16 mV. The 6 pF could not recover in
+100 ns, and the S2D stored a PGA output that was still moving: powerup read +47 mV at tt.
+
+Fix: the divider runs at 80 uA (taps near 5.5 kOhm), the bypass is about 0.5 kOhm, and the
+minimum reset width is 1 us. A 400 ns reset read +9.2 mV, too close to the 10 mV row, and 1 us
+read +3.6 mV.
+
+## The FVF's bias filters lagged a power-up with reset low
+
+With vcm_ref fixed, powerup still read +41.8 mV at ss_cold and +36.4 mV at ss_hot (20 us ramp),
+because the FVF's mirror filter (370 kOhm into 2 pF) was still settling 5 us after the ramp, and
+fvf_out drifted 2.4 mV in the 2 us after release. Cutting that resistor by ten, as a diagnostic,
+brought both under 1.5 mV.
+
+Fix: switches short the FVF's filter resistors while the PGA is in reset. With the 20 us ramp
+the baseline then read -2.75 to -0.49 mV at the five corners.
+
+A lone minimum nfet across the ibf filter put 64 uV on ibf at release, which drained through the
+filter over about a microsecond and moved the baseline of the run that starts in reset by 0.7 mV
+at ss_hot. A switch of twice the size with a half-size dummy on rst_b moved ibf by 11 uV. A
+standard pfet across the pbf filter barely conducted at sf_cold, where pb sits at 0.92 V, so
+that switch is an lvt pfet with its own half-size dummy.
+
+## The PGA's bias filters lagged the reset pulse and the start-up
+
+The PGA's P tail mirror runs behind its own filter (370 kOhm into 2 pF to vdd), next to the N
+mirror filter on ibf, and neither was shorted in reset. With the 1 us ramp, powerup_baseline read
++39.8 mV at sf_cold, +18.1 mV at ss_cold and +10.6 mV at ss_hot: the tail gate was still 86 mV
+off at release at sf_cold and drifted 44 mV afterwards. The same node moved 489 mV between 4 and
+9 us after a ramp with reset high, and startup_time read 10.76 us at sf_cold against 10 us.
+
+Fix: the same bypass as in the FVF, an nfet with a half-size dummy on ibf and an N and P pair on
+the tail filter, because its node sits at 0.52 V at sf_cold.
+
+## CMFB tails of the S2D short of headroom
+
+OTA3's CMFB tails had 23 mV beyond Vdsat at ss_hot, because the CMFB inputs (lvt, 4 um at 20 uA)
+needed about 0.6 V of Vgs below vocm. Widening them to 12 um raised the smallest margin to 98 mV,
+but the output common mode then sat 31 mV below vocm at ff_hot: xpc copies xcd1 at 5.9 times
+rather than its nominal ratio, because their Vds differ. Fix: xpc at 99.2 um, which balances the
+CMFB at nearly equal currents. The output common mode is within -11 to +6 mV of vocm.
+
+## OTA1 cascodes in triode at ff_hot
+
+At ff_hot OTA1's tail carries 637 uA, and the regular-threshold N tail held mirror and first at
+0.76 V. The P cascodes sat 17 and 13 mV inside triode, the N cascodes had 36 and 32 mV, and the
+N pair had 48 mV at sf_cold. a_ota1_db read 59.3 dB at ff_hot against 68.4 dB at tt.
+
+Fix: xntail and xnout became nfet_01v8_lvt (64 and 36 um at L 0.5), which puts mirror and first
+near 0.66 V at every corner, and shorter floor resistors lower the N stack. Every saturated
+device of OTA1 keeps at least 60 mV, and a_ota1_db reads 63.5 dB at ff_hot. Attempts that missed:
+lvt devices at full width left xnccm 3 mV at ff_hot, floors of 40 and 42 um left it 48 mV, a
+60 um xrcfloor left it 8 mV, and xntail and xnout at 56 and 30 um left xntail 52 mV at ss_hot.
+
+## TIA alone below 60 MHz at the slow corners (open)
+
+The TIA's own row asks for 60 MHz closed loop with the transducer at its input at every corner.
+Attempt 1, Cf 130 fF: the extracted TIA reads 73.7 MHz at tt but 55.7, 54.9 and 55.1 MHz at
+ss_cold, ss_hot and sf_cold, where Rf reads high and the Rf Cf pole sits near 50 MHz. Attempt 2,
+Cf 110 fF: 62.1 to 63.0 MHz at the slow corners, but pm_tia on the extracted layout fell to 40.6
+degrees at ff_hot and 18 dB (51.6 on the schematic). The drawn wiring costs about 12 degrees of
+that margin, spread over many nodes, and no single net gives back more than 3 degrees. Cf stays
+130 fF, and the row stays open with 54.9 MHz as its best figure at ss_hot.
+
+## Long channel tracks on the first TIA layout
+
+The first layout joined every net used by both device rows, and every port, left of the rows.
+Its wiring came to 4.1 pF, and noise18 at tt read 5.27 nA on the extracted layout against
+4.75 nA on the schematic: 0.2 nA from the summing node and 0.17 nA from Rtest, whose far end had
+about 200 fF of wiring that let its noise reach the input.
+
+Fix: each net is joined in a free column near its own devices, and the input, feedback and test
+devices sit together. Wiring came to 3.0 pF and noise18 at tt to 4.90 nA.
+
+## MIM and generator rules on the first TIA drawing
+
+Metal 3 must stay 1.2 um from a MIM bottom plate and 1.34 um from the MIM layer, and no via2 may
+sit under the MIM. The generator's lone bottom gate contacts are below metal 1's minimum area,
+an mcon painted over a guard ring's tap contact replaced that contact, and `botc 0` moves the
+generator's origin. Fixes: capacitor lanes 1.6 um out, a metal-3 stub for each bottom plate,
+strapped bottom gate contacts, and body taps in the corners of each ring.

@@ -1,0 +1,103 @@
+# Run cost of the sign-off
+
+CI runs `signoff run` on every configuration in signoff/, and a 2-core machine must finish it
+within CI's limit. The benches were first written with time steps and sweeps much finer than
+their figures need, so we coarsened them one by one and kept each change only where the figure
+stayed put. This page records what was changed and the evidence that no figure moved by more than
+the resolution that the README gives it.
+
+## What changed
+
+| Bench | Before | After | Why it is enough |
+|---|---|---|---|
+| ac18 | `op` for the gate check, then `ac dec 20 100 1g` | the gate check reads the DC point that `ac` solves itself, `ac dec 20 100 300meg` | every `ac` solves its own DC point, so the separate `op` doubled the cost; nothing above 300 MHz enters a figure |
+| ac18, loops | straight line between sweep points | local cubic in log frequency (measure/interpolate.py) | the cubic reads the dense-sweep value, see below |
+| loops | every loop at the deck's own 18 dB and again at 6, 12 and 18 dB, with an `op` before each mode | the deck's own run holds the TIA, FVF, S2D and CMFB loops at 18 dB, and the runs at 6, 12 and 18 dB hold the PGA loop alone; no separate `op` | pm_pga is judged only in the runs at a set gain, and the other margins only in the deck's own run |
+| noise18, test1m, thd6 | `op` for the gate check | the gate check after the first analysis | as for ac18 |
+| echo | step limit 0.25 ns, 2.6 us | 2 ns, 1.6 us | the figure is taken from 0.8 to 1.5 us |
+| thd6 | step limit 0.25 ns | 2 ns | |
+| settle | step limit 1 ns | 2 ns | |
+| burst | step limit 0.5 ns | 2 ns | |
+| startup | step limit 5 ns | 20 ns | the figure is a 2% band on the supply current |
+
+The gate check reads each select level as the Vgs of a minimum nfet probe (benches/hold.spice),
+because an AC or noise analysis keeps the devices' operating points but not the node voltages.
+
+Two changes were tried and dropped. The simulator's default reltol of 1e-3 in place of 1e-4
+moved settle at sf_cold and 18 dB from 130.5 to 105.7 ns and baseline_shift at tt by 1.3 mV. Source
+stepping in place of gmin stepping for the DC point (gminsteps=0) was five times faster at tt,
+but at ss_cold it failed and fell back to a transient DC point that solved a different state.
+
+Most of what is left is DC points. Every `ac`, `noise` and `tran` solves its own, and with reset
+low the chain's takes 3 to 10 s of CPU against about 1 s for the sweep that follows, so the
+mismatch row of ac18 (100 samples at each of two corners) and the loop bench carry most of the cost.
+
+## Figures before and after
+
+Each figure below was run before and after the change on the same circuits (the chain at commit
+994f29f, schematic), at tt and at the corner where it is worst, with `signoff sim --samples 0`.
+The resolution is the last digit that the README gives the figure.
+
+| Row | Where | Before | After | Change | Resolution |
+|---|---|---|---|---|---|
+| power | tt | 3.8967 | 3.8967 | +0 | 0.01 mW |
+| bw_high18 | ff_hot | 78.013 | 78.28 | +0.267 | 0.1 MHz |
+| bw_high18 | ss_cold | 40.413 | 40.495 | +0.0816 | 0.1 MHz |
+| bw_high18 | tt | 57.017 | 57.189 | +0.172 | 0.1 MHz |
+| bw_low18 | ff_hot | 0.0050798 | 0.0050753 | -4.46e-06 | 0.0001 MHz |
+| bw_low18 | ss_cold | 0.001449 | 0.0014468 | -2.15e-06 | 0.0001 MHz |
+| bw_low18 | tt | 0.0026667 | 0.0026609 | -5.8e-06 | 0.0001 MHz |
+| noise18 | ff_hot | 5.4633 | 5.4633 | +0 | 0.01 nA |
+| noise18 | tt | 4.8124 | 4.8124 | +0 | 0.01 nA |
+| test_gain | sf_cold gain_db=12 | -0.23121 | -0.23121 | +0 | 0.01 dB |
+| test_gain | sf_cold gain_db=18 | -0.26942 | -0.26942 | +0 | 0.01 dB |
+| test_gain | sf_cold gain_db=6 | -0.2115 | -0.2115 | +0 | 0.01 dB |
+| test_gain | tt gain_db=12 | -0.15697 | -0.15697 | +0 | 0.01 dB |
+| test_gain | tt gain_db=18 | -0.17753 | -0.17753 | +0 | 0.01 dB |
+| test_gain | tt gain_db=6 | -0.14619 | -0.14619 | +0 | 0.01 dB |
+| thd6 | sf_cold | -44.485 | -44.483 | +0.0019 | 0.1 dBc |
+| thd6 | tt | -59.852 | -59.832 | +0.02 | 0.1 dBc |
+| settle | sf_cold gain_db=12 | 101.69 | 102.17 | +0.478 | 1 ns |
+| settle | sf_cold gain_db=18 | 130.49 | 130.83 | +0.341 | 1 ns |
+| settle | sf_cold gain_db=6 | 87.496 | 87.519 | +0.0223 | 1 ns |
+| settle | tt gain_db=12 | 69.334 | 69.308 | -0.0259 | 1 ns |
+| settle | tt gain_db=18 | 80.212 | 80.706 | +0.495 | 1 ns |
+| settle | tt gain_db=6 | 58.401 | 58.398 | -0.003 | 1 ns |
+| function | ff_hot gain_db=12 | -1.2603 | -1.2606 | -0.00031 | 0.01 dB |
+| function | ff_hot gain_db=18 | -1.3607 | -1.361 | -0.00028 | 0.01 dB |
+| function | ff_hot gain_db=6 | -1.1987 | -1.1991 | -0.00046 | 0.01 dB |
+| function | tt gain_db=12 | -0.22333 | -0.2241 | -0.000768 | 0.01 dB |
+| function | tt gain_db=18 | -0.3665 | -0.36733 | -0.000825 | 0.01 dB |
+| function | tt gain_db=6 | -0.13587 | -0.13664 | -0.000776 | 0.01 dB |
+| baseline_shift | ff_hot | -8.4902 | -8.5125 | -0.0223 | 0.1 mV |
+| baseline_shift | tt | -6.7788 | -6.7533 | +0.0255 | 0.1 mV |
+| startup_current | sf_cold ramp_us=1 | 1.4615 | 1.4615 | +0 | 0.01 mA |
+| startup_current | sf_cold ramp_us=20 | 1.4616 | 1.4616 | +0 | 0.01 mA |
+| startup_current | tt ramp_us=1 | 2.1644 | 2.1644 | -1e-05 | 0.01 mA |
+| startup_current | tt ramp_us=20 | 2.1645 | 2.1645 | +0 | 0.01 mA |
+| startup_time | sf_cold ramp_us=1 | 7.5143 | 7.5028 | -0.0115 | 0.1 us |
+| startup_time | sf_cold ramp_us=20 | 3.9783 | 3.9564 | -0.0219 | 0.1 us |
+| startup_time | tt ramp_us=1 | 5.7068 | 5.7034 | -0.00339 | 0.1 us |
+| startup_time | tt ramp_us=20 | 1.405 | 1.38 | -0.025 | 0.1 us |
+| pm_cmfb | ff_hot | 62.845 | 62.86 | +0.015 | 0.1 deg |
+| pm_cmfb | tt | 64.658 | 64.674 | +0.0167 | 0.1 deg |
+| pm_fvf | ff_hot | 58.535 | 58.559 | +0.0246 | 0.1 deg |
+| pm_fvf | tt | 64.714 | 64.718 | +0.0042 | 0.1 deg |
+| pm_pga | ff_hot gain_db=12 | 67.029 | 66.98 | -0.0485 | 0.1 deg |
+| pm_pga | ff_hot gain_db=18 | 65.188 | 65.172 | -0.0164 | 0.1 deg |
+| pm_pga | ff_hot gain_db=6 | 71.085 | 71.04 | -0.0447 | 0.1 deg |
+| pm_pga | tt gain_db=12 | 74.323 | 74.282 | -0.0412 | 0.1 deg |
+| pm_pga | tt gain_db=18 | 70.301 | 70.236 | -0.0646 | 0.1 deg |
+| pm_pga | tt gain_db=6 | 78.045 | 77.982 | -0.0627 | 0.1 deg |
+| pm_s2d | ff_hot | 61.431 | 61.426 | -0.0054 | 0.1 deg |
+| pm_s2d | tt | 63.266 | 63.248 | -0.0182 | 0.1 deg |
+| pm_tia | ff_hot | 57.529 | 57.296 | -0.233 | 0.1 deg |
+| pm_tia | tt | 79.108 | 79.063 | -0.0446 | 0.1 deg |
+
+Three figures moved by more than their resolution, all through the interpolation and not through
+the runs. The same raw results of the old ac18 run, read with the cubic, give 57.19 MHz at tt and
+78.29 MHz at ff_hot, and a sweep of 100 points a decade at tt gives 57.187 MHz, so the old straight
+line read 0.17 MHz low. The old loops results at ff_hot, read with the cubic, give pm_tia 57.296
+degrees, and a sweep of 200 points a decade around the crossing gives 57.296 degrees, against
+57.529 from the straight line. Twenty points a decade stay in both benches, because ten moved the
+upper -3 dB point at tt by 0.19 MHz and pm_tia at ff_hot by 0.14 degrees even with the cubic.
