@@ -116,7 +116,7 @@ es_pga_xns rs_pga_xns 0 xboard.xchip.xcore.xpga.source 0 1
 eb_pga_xns rb_pga_xns 0 0 0 1
 xr_pga_xns rd_pga_xns rg_pga_xns rs_pga_xns rb_pga_xns sky130_fd_pr__nfet_01v8_lvt w=180 l=0.35 nf=18 ad=26.1 as=29 pd=185.22 ps=205.8
 ed_pga_xnr rd_pga_xnr 0 xboard.xchip.xcore.xpga.drain_r 0 1
-eg_pga_xnr rg_pga_xnr 0 xboard.xchip.xcore.xpga.sum_ref 0 1
+eg_pga_xnr rg_pga_xnr 0 xboard.xchip.xcore.vcm_ref 0 1
 es_pga_xnr rs_pga_xnr 0 xboard.xchip.xcore.xpga.source 0 1
 eb_pga_xnr rb_pga_xnr 0 0 0 1
 xr_pga_xnr rd_pga_xnr rg_pga_xnr rs_pga_xnr rb_pga_xnr sky130_fd_pr__nfet_01v8_lvt w=180 l=0.35 nf=18 ad=26.1 as=29 pd=185.22 ps=205.8
@@ -124,72 +124,62 @@ ed_pga_xtail rd_pga_xtail 0 xboard.xchip.xcore.xpga.source 0 1
 eg_pga_xtail rg_pga_xtail 0 xboard.xchip.xcore.xpga.ref 0 1
 es_pga_xtail rs_pga_xtail 0 0 0 1
 eb_pga_xtail rb_pga_xtail 0 0 0 1
-xr_pga_xtail rd_pga_xtail rg_pga_xtail rs_pga_xtail rb_pga_xtail sky130_fd_pr__nfet_01v8 w=160 l=0.25 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
+xr_pga_xtail rd_pga_xtail rg_pga_xtail rs_pga_xtail rb_pga_xtail sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
 ed_pga_xps rd_pga_xps 0 xboard.xchip.xcore.xpga.top_s 0 1
 eg_pga_xps rg_pga_xps 0 xboard.xchip.xcore.xpga.gate_p 0 1
-es_pga_xps rs_pga_xps 0 xboard.xchip.xcore.xpga.ptop 0 1
-eb_pga_xps rb_pga_xps 0 xboard.xchip.xcore.xpga.ptop 0 1
+es_pga_xps rs_pga_xps 0 vdd 0 1
+eb_pga_xps rb_pga_xps 0 vdd 0 1
 xr_pga_xps rd_pga_xps rg_pga_xps rs_pga_xps rb_pga_xps sky130_fd_pr__pfet_01v8 w=200 l=0.35 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
 ed_pga_xpr rd_pga_xpr 0 xboard.xchip.xcore.xpga.top_r 0 1
-eg_pga_xpr rg_pga_xpr 0 xboard.xchip.xcore.xpga.gate_r 0 1
-es_pga_xpr rs_pga_xpr 0 xboard.xchip.xcore.xpga.ptop 0 1
-eb_pga_xpr rb_pga_xpr 0 xboard.xchip.xcore.xpga.ptop 0 1
+eg_pga_xpr rg_pga_xpr 0 xboard.xchip.xcore.xpga.pbias_f 0 1
+es_pga_xpr rs_pga_xpr 0 vdd 0 1
+eb_pga_xpr rb_pga_xpr 0 vdd 0 1
 xr_pga_xpr rd_pga_xpr rg_pga_xpr rs_pga_xpr rb_pga_xpr sky130_fd_pr__pfet_01v8 w=200 l=0.35 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
 ed_pga_xncs rd_pga_xncs 0 xboard.xchip.pga_o 0 1
 eg_pga_xncs rg_pga_xncs 0 xboard.xchip.xcore.xpga.ncas 0 1
 es_pga_xncs rs_pga_xncs 0 xboard.xchip.xcore.xpga.drain_s 0 1
 eb_pga_xncs rb_pga_xncs 0 0 0 1
-xr_pga_xncs rd_pga_xncs rg_pga_xncs rs_pga_xncs rb_pga_xncs sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xr_pga_xncs rd_pga_xncs rg_pga_xncs rs_pga_xncs rb_pga_xncs sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 ed_pga_xncr rd_pga_xncr 0 xboard.xchip.xcore.xpga.ref 0 1
 eg_pga_xncr rg_pga_xncr 0 xboard.xchip.xcore.xpga.ncas 0 1
 es_pga_xncr rs_pga_xncr 0 xboard.xchip.xcore.xpga.drain_r 0 1
 eb_pga_xncr rb_pga_xncr 0 0 0 1
-xr_pga_xncr rd_pga_xncr rg_pga_xncr rs_pga_xncr rb_pga_xncr sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xr_pga_xncr rd_pga_xncr rg_pga_xncr rs_pga_xncr rb_pga_xncr sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 ed_pga_xpcs rd_pga_xpcs 0 xboard.xchip.pga_o 0 1
 eg_pga_xpcs rg_pga_xpcs 0 xboard.xchip.xcore.xpga.pcas 0 1
 es_pga_xpcs rs_pga_xpcs 0 xboard.xchip.xcore.xpga.top_s 0 1
-eb_pga_xpcs rb_pga_xpcs 0 xboard.xchip.xcore.xpga.top_s 0 1
-xr_pga_xpcs rd_pga_xpcs rg_pga_xpcs rs_pga_xpcs rb_pga_xpcs sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+eb_pga_xpcs rb_pga_xpcs 0 vdd 0 1
+xr_pga_xpcs rd_pga_xpcs rg_pga_xpcs rs_pga_xpcs rb_pga_xpcs sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 ed_pga_xpcr rd_pga_xpcr 0 xboard.xchip.xcore.xpga.ref 0 1
 eg_pga_xpcr rg_pga_xpcr 0 xboard.xchip.xcore.xpga.pcas 0 1
 es_pga_xpcr rs_pga_xpcr 0 xboard.xchip.xcore.xpga.top_r 0 1
-eb_pga_xpcr rb_pga_xpcr 0 xboard.xchip.xcore.xpga.top_r 0 1
-xr_pga_xpcr rd_pga_xpcr rg_pga_xpcr rs_pga_xpcr rb_pga_xpcr sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
-ed_pga_xptail rd_pga_xptail 0 xboard.xchip.xcore.xpga.ptop 0 1
-eg_pga_xptail rg_pga_xptail 0 xboard.xchip.xcore.xpga.ptg 0 1
-es_pga_xptail rs_pga_xptail 0 vdd 0 1
-eb_pga_xptail rb_pga_xptail 0 vdd 0 1
-xr_pga_xptail rd_pga_xptail rg_pga_xptail rs_pga_xptail rb_pga_xptail sky130_fd_pr__pfet_01v8 w=800 l=0.5 nf=80 ad=116 as=118.9 pd=823.2 ps=843.78
+eb_pga_xpcr rb_pga_xpcr 0 vdd 0 1
+xr_pga_xpcr rd_pga_xpcr rg_pga_xpcr rs_pga_xpcr rb_pga_xpcr sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 ed_pga_xnpb rd_pga_xnpb 0 xboard.xchip.xcore.xpga.pbias 0 1
 eg_pga_xnpb rg_pga_xnpb 0 xboard.xchip.xcore.xpga.ibf 0 1
 es_pga_xnpb rs_pga_xnpb 0 0 0 1
 eb_pga_xnpb rb_pga_xnpb 0 0 0 1
-xr_pga_xnpb rd_pga_xnpb rg_pga_xnpb rs_pga_xnpb rb_pga_xnpb sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xr_pga_xnpb rd_pga_xnpb rg_pga_xnpb rs_pga_xnpb rb_pga_xnpb sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 ed_pga_xppb rd_pga_xppb 0 xboard.xchip.xcore.xpga.pbias_top 0 1
 eg_pga_xppb rg_pga_xppb 0 xboard.xchip.xcore.xpga.pbias 0 1
-es_pga_xppb rs_pga_xppb 0 xboard.xchip.xcore.xpga.pbias_src 0 1
-eb_pga_xppb rb_pga_xppb 0 xboard.xchip.xcore.xpga.pbias_src 0 1
+es_pga_xppb rs_pga_xppb 0 vdd 0 1
+eb_pga_xppb rb_pga_xppb 0 vdd 0 1
 xr_pga_xppb rd_pga_xppb rg_pga_xppb rs_pga_xppb rb_pga_xppb sky130_fd_pr__pfet_01v8 w=7.2 l=0.35 ad=2.088 as=2.088 pd=14.98 ps=14.98
 ed_pga_xppbc rd_pga_xppbc 0 xboard.xchip.xcore.xpga.pbias 0 1
 eg_pga_xppbc rg_pga_xppbc 0 xboard.xchip.xcore.xpga.pcas 0 1
 es_pga_xppbc rs_pga_xppbc 0 xboard.xchip.xcore.xpga.pbias_top 0 1
-eb_pga_xppbc rb_pga_xppbc 0 xboard.xchip.xcore.xpga.pbias_top 0 1
-xr_pga_xppbc rd_pga_xppbc rg_pga_xppbc rs_pga_xppbc rb_pga_xppbc sky130_fd_pr__pfet_01v8_lvt w=3.6 l=0.5 ad=1.044 as=1.044 pd=7.78 ps=7.78
+eb_pga_xppbc rb_pga_xppbc 0 vdd 0 1
+xr_pga_xppbc rd_pga_xppbc rg_pga_xppbc rs_pga_xppbc rb_pga_xppbc sky130_fd_pr__pfet_01v8 w=3.6 l=0.5 ad=1.044 as=1.044 pd=7.78 ps=7.78
 ed_pga_xnpc rd_pga_xnpc 0 xboard.xchip.xcore.xpga.pcas 0 1
 eg_pga_xnpc rg_pga_xnpc 0 xboard.xchip.xcore.xpga.ibf 0 1
 es_pga_xnpc rs_pga_xnpc 0 0 0 1
 eb_pga_xnpc rb_pga_xnpc 0 0 0 1
-xr_pga_xnpc rd_pga_xnpc rg_pga_xnpc rs_pga_xnpc rb_pga_xnpc sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xr_pga_xnpc rd_pga_xnpc rg_pga_xnpc rs_pga_xnpc rb_pga_xnpc sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 ed_pga_xpnc rd_pga_xpnc 0 xboard.xchip.xcore.xpga.ncas 0 1
-eg_pga_xpnc rg_pga_xpnc 0 xboard.xchip.xcore.xpga.ptg 0 1
+eg_pga_xpnc rg_pga_xpnc 0 xboard.xchip.xcore.xpga.pbias_f 0 1
 es_pga_xpnc rs_pga_xpnc 0 vdd 0 1
 eb_pga_xpnc rb_pga_xpnc 0 vdd 0 1
-xr_pga_xpnc rd_pga_xpnc rg_pga_xpnc rs_pga_xpnc rb_pga_xpnc sky130_fd_pr__pfet_01v8 w=14.8 l=0.5 ad=4.292 as=4.292 pd=30.18 ps=30.18
-ed_pga_xnpt rd_pga_xnpt 0 xboard.xchip.xcore.xpga.ptd 0 1
-eg_pga_xnpt rg_pga_xnpt 0 xboard.xchip.xcore.xpga.ibf 0 1
-es_pga_xnpt rs_pga_xnpt 0 0 0 1
-eb_pga_xnpt rb_pga_xnpt 0 0 0 1
-xr_pga_xnpt rd_pga_xnpt rg_pga_xnpt rs_pga_xnpt rb_pga_xnpt sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xr_pga_xpnc rd_pga_xpnc rg_pga_xpnc rs_pga_xpnc rb_pga_xpnc sky130_fd_pr__pfet_01v8 w=7.2 l=0.35 ad=2.088 as=2.088 pd=14.98 ps=14.98
 
 * s2d
 ed_s2d_xnp rd_s2d_xnp 0 xboard.xchip.xcore.xs2d.xota.fp 0 1

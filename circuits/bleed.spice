@@ -11,10 +11,10 @@ xmd g g m m sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.
 
 * The common node follows the mean of a and b through these, so a one-sided swing
 * splits evenly between the halves and pumps no charge. They must stay large against
-* the well and wire load on m. In series they add 10 fF across the bleed, which the
+* the well and wire load on m. In series they add 30 fF across the bleed, which the
 * feedback capacitors that carry a bleed give back.
-xcam a m sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ about 20 fF
-xcbm b m sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ matches xcam
+xcam a m sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ about 60 fF
+xcbm b m sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ matches xcam
 
 * 1 uA to 40 nA
 * Stack of five because single nfets longer than 8 um fail the ss model check.

@@ -226,11 +226,11 @@ that those rows do not show. Each case below has a run or row that fails if it c
      - 10 mV of ripple on vdd at 0.1, 1 and 10 MHz gave 74 to 85 mV of differential output at
        18 dB (supply to output +17 to +19 dB). It entered in OTA2, whose signal-side P gate sat
        on the quiet summing node while the reference side's followed vdd through 2 pF.
-     - OTA2's reference side is now a copy of the signal side: its input sits on its own
-       summing node (sum_ref) with 12 Cu to vcm_ref, the same reset switch and bleed, and an
-       equal P-gate network. The P pair runs from its own tail. The PGA alone went from 4.2 V/V
-       to 1 to 9 mV/V below 1 MHz. Still open: the chain reads 16 to 17 dB at 0.1 and 1 MHz and
-       -3 dB at 10 MHz at tt, where tia_out carries 60 mV/V against vcm_ref.
+     - Open. An OTA2 whose reference side copies the signal side (its own summing node with
+       12 Cu to vcm_ref, the same reset switch, bleed and P-gate network, and a P tail) took the
+       PGA alone from 4.2 V/V to 1 to 9 mV/V below 1 MHz. With it the DC point with reset low
+       failed every homotopy at ff_hot and fell into a state of 45 kOhm, so the first OTA2
+       stays. With the copy, the chain still read -3 dB at 10 MHz at tt through tia_out.
      - psrr18 at every corner (signoff/pending)
    * - RV-2
      - major
@@ -267,11 +267,11 @@ that those rows do not show. Each case below has a run or row that fails if it c
      - At 1.62 V OTA2's tail had 21 to 28 mV beyond Vdsat, its bias sink xnpc 18 mV, its input
        pair 46 mV at sf_cold. The S2D's CMFB tails had 23 mV at ss_hot, and its output common
        mode sat 27 mV below vocm at ff_hot.
-     - OTA2: wider mirrors, N tail 160/0.25, and the bias replicas hung from 42 kOhm drops so
-       the new P tail keeps its Vds. S2D: CMFB input pair three times wider and xpc at 99.2 um,
-       which balances the CMFB at nearly equal branch currents; the output common mode is now
-       within 11 mV of vocm.
-     - headroom_pga and headroom_s2d at every gain and corner, from benches/headroom.sp
+     - S2D: CMFB input pair three times wider and xpc at 99.2 um, which balances the CMFB at
+       nearly equal branch currents; the smallest margin is 98 mV and the output common mode is
+       within 11 mV of vocm. OTA2: open, because its resized bias came with the OTA2 of RV-1,
+       which was withdrawn.
+     - headroom_s2d, and headroom_pga (signoff/pending), at every gain and corner
    * - RV-6
      - minor
      - tia_rst_b rose 1.3 ns after tia_rst fell at ff_hot and sf_cold, because one nor2_1

@@ -116,22 +116,28 @@ the bleed, whose current saturates at about 0.2 nA, which leaves the DC point we
 stays open: the row passes at 0.99 against 0.98, and a DC point that starts from the reset state
 is the fix to try next.
 
-## Supply ripple entered OTA2 through one P gate
+## Supply ripple entered OTA2 through one P gate (open)
 
 psrr18 read -18.3 dB at tt: the PGA's signal-side P gate sat on the quiet summing node through
 its coupling capacitor, while the reference side's followed vdd through 2 pF, so vdd modulated
 one side's Vsg only.
 
-Fix: the reference side copies the signal side, with its own summing node (sum_ref, 12 Cu to
-vcm_ref), reset switch, bleed and P-gate network. The PGA alone went from 4.2 V/V of supply to
+Attempt 1: the reference side copies the signal side, with its own summing node (sum_ref, 12 Cu
+to vcm_ref), reset switch, bleed and P-gate network. The PGA alone went from 4.2 V/V of supply to
 pga_out to 0.8 to 9 mV/V below 1 MHz.
 
 ## 10 MHz ripple through the P common-mode current
 
 After the copy, the PGA alone still passed 36 to 50 mV/V at 10 MHz, all of it from the P inputs,
-whose sources sat on vdd. Fix: the P pair runs from its own tail. A first bias cut left that tail
-with 5 mV of margin and pcas at 0.08 V. The bias replicas now hang from 42 kOhm drops, and the P
-cascodes are lvt with their wells on their sources.
+whose sources sat on vdd. Attempt 2: the P pair runs from its own tail. A first bias cut left
+that tail with 5 mV of margin and pcas at 0.08 V, so the bias replicas hung from 42 kOhm drops
+and the P cascodes became lvt with their wells on their sources. The chain then read 16 to 17 dB
+at 0.1 and 1 MHz and -3.3 dB at 10 MHz at tt, where tia_out carries 60 mV/V against vcm_ref.
+
+In the sign-off run, this OTA2 failed gmin stepping, true gmin stepping and source stepping for
+the DC point with reset low at ff_hot, and the transient DC point that followed solved a state of
+45 kOhm mid-band, so bw_low18 failed there; 12 of 200 mismatch samples also solved low-gain
+states. The first OTA2 was put back, with the bias filter bypass below, and psrr18 stays open.
 
 ## Bleeds pumped charge under an overload
 
@@ -209,14 +215,14 @@ that switch is an lvt pfet with its own half-size dummy.
 
 ## The PGA's bias filters lagged the reset pulse and the start-up
 
-The PGA's P tail mirror runs behind its own filter (370 kOhm into 2 pF to vdd), next to the N
-mirror filter on ibf, and neither was shorted in reset. With the 1 us ramp, powerup_baseline read
-+39.8 mV at sf_cold, +18.1 mV at ss_cold and +10.6 mV at ss_hot: the tail gate was still 86 mV
-off at release at sf_cold and drifted 44 mV afterwards. The same node moved 489 mV between 4 and
-9 us after a ramp with reset high, and startup_time read 10.76 us at sf_cold against 10 us.
+The PGA's mirror gates sit behind filters of 370 kOhm into 2 pF, and neither was shorted in
+reset. With the OTA2 of the supply attempt above and the 1 us ramp, powerup_baseline read
++39.8 mV at sf_cold, +18.1 mV at ss_cold and +10.6 mV at ss_hot, because its tail gate was still
+86 mV off at release at sf_cold, and startup_time read 10.76 us at sf_cold against 10 us.
 
-Fix: the same bypass as in the FVF, an nfet with a half-size dummy on ibf and an N and P pair on
-the tail filter, because its node sits at 0.52 V at sf_cold.
+Fix: the same bypass as in the FVF, an nfet with a half-size dummy on ibf, and an N and P pair
+on the other filter, whose node sits low at sf_cold. It went into the first OTA2 as well when
+that was put back.
 
 ## CMFB tails of the S2D short of headroom
 
