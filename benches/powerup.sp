@@ -3,7 +3,7 @@
 .include benches/board.spice
 .include benches/bvd.spice
 .include benches/adc_load.spice
-.param gain_db=18 ramp_us=1 reset_width=1u
+.param gain_db=18 ramp_us=1 reset_width=100n
 .param echo_amp={0.25 / (20k * 2 * pow(2, gain_db / 6))}
 
 * The reference run starts from a DC point with reset high and holds it for 300 ns plus the

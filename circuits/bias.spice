@@ -29,61 +29,33 @@ xobp vblp nb vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=2 nf=1 ad=0.174 as=0.174 pd
 xdbp vblp vblp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bleed reference
 
 * divider, 20 equal units, vcm_ref at 9 and vocm at 10 from vss
-xrd1 vd1 vss vss sky130_fd_pr__res_high_po w=1.41 l=4.6 $ 1.1k unit, 80 uA, taps near 5.5k
-xrd2 vd2 vd1 vss sky130_fd_pr__res_high_po w=1.41 l=4.6
-xrd3 vd3 vd2 vss sky130_fd_pr__res_high_po w=1.41 l=4.6
-xrd4 vd4 vd3 vss sky130_fd_pr__res_high_po w=1.41 l=4.6
-xrd5 vd5 vd4 vss sky130_fd_pr__res_high_po w=1.41 l=4.6
-xrd6 vd6 vd5 vss sky130_fd_pr__res_high_po w=1.41 l=4.6
-xrd7 vd7 vd6 vss sky130_fd_pr__res_high_po w=1.41 l=4.6
-xrd8 vd8 vd7 vss sky130_fd_pr__res_high_po w=1.41 l=4.6
-xrd9 vd9 vd8 vss sky130_fd_pr__res_high_po w=1.41 l=4.6
-xrd10 vocm vd9 vss sky130_fd_pr__res_high_po w=1.41 l=4.6
-xrd11 vd11 vocm vss sky130_fd_pr__res_high_po w=1.41 l=4.6
-xrd12 vd12 vd11 vss sky130_fd_pr__res_high_po w=1.41 l=4.6
-xrd13 vd13 vd12 vss sky130_fd_pr__res_high_po w=1.41 l=4.6
-xrd14 vd14 vd13 vss sky130_fd_pr__res_high_po w=1.41 l=4.6
-xrd15 vd15 vd14 vss sky130_fd_pr__res_high_po w=1.41 l=4.6
-xrd16 vd16 vd15 vss sky130_fd_pr__res_high_po w=1.41 l=4.6
-xrd17 vd17 vd16 vss sky130_fd_pr__res_high_po w=1.41 l=4.6
-xrd18 vd18 vd17 vss sky130_fd_pr__res_high_po w=1.41 l=4.6
-xrd19 vd19 vd18 vss sky130_fd_pr__res_high_po w=1.41 l=4.6
-xrd20 vdd vd19 vss sky130_fd_pr__res_high_po w=1.41 l=4.6
-xco vocm vss sky130_fd_pr__cap_mim_m3_1 w=31.3 l=31.3 $ 2 pF, vocm quiet
+xrd1 vd1 vss vss sky130_fd_pr__res_high_po w=1.41 l=18.5 $ 4.5k unit, 20 uA in the string
+xrd2 vd2 vd1 vss sky130_fd_pr__res_high_po w=1.41 l=18.5
+xrd3 vd3 vd2 vss sky130_fd_pr__res_high_po w=1.41 l=18.5
+xrd4 vd4 vd3 vss sky130_fd_pr__res_high_po w=1.41 l=18.5
+xrd5 vd5 vd4 vss sky130_fd_pr__res_high_po w=1.41 l=18.5
+xrd6 vd6 vd5 vss sky130_fd_pr__res_high_po w=1.41 l=18.5
+xrd7 vd7 vd6 vss sky130_fd_pr__res_high_po w=1.41 l=18.5
+xrd8 vd8 vd7 vss sky130_fd_pr__res_high_po w=1.41 l=18.5
+xrd9 vd9 vd8 vss sky130_fd_pr__res_high_po w=1.41 l=18.5
+xrd10 vocm vd9 vss sky130_fd_pr__res_high_po w=1.41 l=18.5
+xrd11 vd11 vocm vss sky130_fd_pr__res_high_po w=1.41 l=18.5
+xrd12 vd12 vd11 vss sky130_fd_pr__res_high_po w=1.41 l=18.5
+xrd13 vd13 vd12 vss sky130_fd_pr__res_high_po w=1.41 l=18.5
+xrd14 vd14 vd13 vss sky130_fd_pr__res_high_po w=1.41 l=18.5
+xrd15 vd15 vd14 vss sky130_fd_pr__res_high_po w=1.41 l=18.5
+xrd16 vd16 vd15 vss sky130_fd_pr__res_high_po w=1.41 l=18.5
+xrd17 vd17 vd16 vss sky130_fd_pr__res_high_po w=1.41 l=18.5
+xrd18 vd18 vd17 vss sky130_fd_pr__res_high_po w=1.41 l=18.5
+xrd19 vd19 vd18 vss sky130_fd_pr__res_high_po w=1.41 l=18.5
+xrd20 vdd vd19 vss sky130_fd_pr__res_high_po w=1.41 l=18.5
 
 * vcm_ref filter, shorted while rst is high
-* The tap must recharge vcm_ref within the shortest reset, after the TIA's swing has
-* pulled it, so the divider runs at 80 uA and the bypass is wide.
 xrf vd9 vcm_ref vss sky130_fd_pr__res_high_po w=0.35 l=8000 $ 8M, 1.5 nV/rtHz at 1 MHz with xcf
 xcf vcm_ref vss sky130_fd_pr__cap_mim_m3_1 w=54.2 l=54.2 $ 6 pF, corner 3 kHz
-xsfn vd9 rst vcm_ref vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ bypass, lvt for mid-rail, about 0.5k
-xsfp vd9 rst_b vcm_ref vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-
-* vcm_ref catch-up
-* With reset low, the filter alone leaves vcm_ref 50 us behind a supply ramp, and the
-* slow nodes of the blocks push it through their coupling capacitors. Two comparators
-* short the filter while vcm_ref is more than about 30 mV from vd9 either way, so the
-* bypass is off in normal operation.
-xct ct nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 uA tail
-xca ca vcm_ref ct vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice xcb, the offset
-xcb low vd9 ct vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low falls when vcm_ref is low
-xcla ca ca vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
-xclb low ca vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdt dt nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 uA tail
-xda da vd9 dt vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice xdb, the offset
-xdb high vcm_ref dt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ high falls when vcm_ref is high
-xdla da da vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
-xdlb high da vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* either comparator closes the catch-up switch
-xgp1 catch low vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, threshold near mid-rail
-xgp2 catch high vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgn1 catch low gs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgn2 gs high vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcon catch_b catch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
-xcop catch_b catch vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xscn vd9 catch vcm_ref vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ catch-up switch, small because speed matters little here
-xscp vd9 catch_b vcm_ref vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsfn vd9 rst vcm_ref vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bypass, lvt for mid-rail
+xsfp vd9 rst_b vcm_ref vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xco vocm vss sky130_fd_pr__cap_mim_m3_1 w=31.3 l=31.3 $ 2 pF, vocm quiet
 
 * wire load, estimate
 cwpg pg vss 20f
@@ -96,7 +68,4 @@ cwip ib_pga vss 20f
 cwis ib_s2d vss 20f
 cwbp vblp vss 20f
 cwbn vbln vss 20f
-cwlo low vss 5f
-cwhi high vss 5f
-cwca catch vss 5f
 .ends bias

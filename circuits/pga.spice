@@ -22,14 +22,6 @@ xrib ib ibf vss sky130_fd_pr__res_high_po w=0.35 l=400  $ about 370 kOhm
 xcib ibf vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5  $ 2 pF
 xrpb pbias pbias_f vss sky130_fd_pr__res_high_po w=0.35 l=400  $ about 370 kOhm
 
-* filter bypass, closed while pga_rst is high
-* Both filters take microseconds to follow a supply ramp, so they are shorted during reset.
-* The half-size dummy takes back the ibf switch's channel charge at release.
-xsib ib pga_rst ibf vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ ibf is too low for a pfet
-xsibd ibf pga_rst_b ibf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ dummy, half of xsib
-xspbn pbias pga_rst pbias_f vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ pbias sits low at sf_cold
-xspbp pbias pga_rst_b pbias_f vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ takes over where pbias sits high
-
 * input stage
 xns drain_s sum source vss sky130_fd_pr__nfet_01v8_lvt w=180 l=0.35 nf=18 ad=26.1 as=29 pd=185.22 ps=205.8  $ lvt, gm/Id about 21, Vgs leaves room below the output
 xnr drain_r vcm_ref source vss sky130_fd_pr__nfet_01v8_lvt w=180 l=0.35 nf=18 ad=26.1 as=29 pd=185.22 ps=205.8

@@ -164,7 +164,7 @@ named. That check found one fault (AR-6); the other changes held.
        logic, which ORs reset in so every switch still closes at once. Gaps of 25 ns at ff_hot,
        33 ns at tt and 51 ns at sf_cold. A reset pulse shorter than 100 ns leaves the RC partly
        charged (a 40 ns pulse gives an 18 ns gap at ff_hot), so reset must be held high for at
-       least 100 ns; RV-2 later raised that minimum to 1 us.
+       least 100 ns.
      - settle at every gain and corner; the minimum reset width is in the pin table of the
        README
    * - AR-2
@@ -237,22 +237,25 @@ that those rows do not show. Each case below has a run or row that fails if it c
      - After a 1 us supply ramp with reset low, vcm_ref charged through its 8 MOhm filter for
        48 us, and one 200 ns reset left the output 0.5 V off at tt and the chain without gain at
        ss_cold.
-     - A window comparator in the bias cell shorts the filter while vcm_ref is more than 27 to
-       36 mV from its tap, the divider runs at 80 uA, the filter bypass is about 0.5 kOhm, the
-       FVF's and the PGA's bias filters are shorted while the PGA is in reset, and the minimum
-       reset width is 1 us.
-     - powerup_gain and powerup_baseline at both ramps, every corner
+     - Open. A window comparator that shorts the filter while vcm_ref is more than 27 to 36 mV
+       from its tap, an 80 uA divider, bypasses of the FVF's and the PGA's bias filters and a
+       1 us reset met both powerup rows at every corner tried, but at ss_cold and sf_cold the
+       comparator rests near its threshold with reset low and noise18 read 16.5 uA and 191 nA.
+       The first bias cell stays, and so do the FVF's filter bypasses.
+     - powerup_gain and powerup_baseline at both ramps, every corner (signoff/pending)
    * - RV-3
      - major
      - The bleed's current saturated near 0.2 nA, so the PGA had a railed second DC state, and a
        strong echo without a reset left the output baseline 49 mV off at tt and 159 mV at
        ff_hot until the next reset.
-     - Open. A bleed of two halves, each a series pair whose gates sit one diode drop below their
-       own outer terminal, met the overload rows at every corner, but with it the DC point with
-       reset low no longer converged at ss_cold and sf_cold (test_gain read -26.8 dB at 18 dB)
-       and 22 of 100 mismatch samples at ss_cold solved the railed state. The first bleed stays
-       until a cell meets both.
-     - overload_baseline, overload_gain, baseline_shift, and gain18_mismatch (signoff/pending)
+     - Partly. With the first bleed and 60 fF from each end to its common node, every one of
+       the 200 mismatch samples at ss_cold and ss_hot solves the state that the chip reaches
+       after a reset (276 to 370 kOhm mid-band). The overload baseline is still open: a bleed of
+       two halves, each a series pair whose gates sit one diode drop below their own outer
+       terminal, met it at every corner, but with it the DC point with reset low no longer
+       converged at ss_cold and sf_cold (test_gain read -26.8 dB at 18 dB).
+     - gain18_mismatch over the 200 samples of ac18, overload_gain, baseline_shift, and
+       overload_baseline (signoff/pending)
    * - RV-4
      - major
      - At ff_hot OTA1's tail carries 637 uA and its N tail held mirror and first at 0.76 V. The
@@ -279,7 +282,7 @@ that those rows do not show. Each case below has a run or row that fails if it c
        charges did not cancel.
      - Each reset pair is an explicit or2 and nor2 of the kit on the same inputs, sized for its
        load: or2_4 and nor2_8 for the TIA, or2_1 and nor2_2 for the PGA, or2_1 and nor2_1 for the
-       S2D. The largest skew is 0.08 ns over tt, ff_hot and sf_cold with the drawn TIA.
+       S2D. The largest skew is 0.12 ns over tt, ss_cold, sf_cold and ff_hot with the drawn TIA.
      - switch_skew (at most 0.25 ns) and release_gap (at least 20 ns), bench release, every
        corner
    * - RV-7

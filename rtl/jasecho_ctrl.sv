@@ -42,9 +42,9 @@ module jasecho_ctrl #(
   jasecho_delay #(.Cells(LeadCells)) lead_delay (.a(reset), .x(pga_late));
 
   // Switch drivers. Each pair is an or2 and a nor2 on the same inputs, sized so that its two
-  // edges cross mid-rail within 0.1 ns of each other at tt, ff_hot and sf_cold, and the N and
+  // edges cross mid-rail within 0.13 ns of each other at every corner, and the N and
   // P switch charges cancel. The TIA pair drives about 60 um of nfet and 120 um of pfet gate
-  // and the drawn wiring to them, the PGA pair also the bias cell's and the FVF's bypasses.
+  // and the drawn wiring to them, the PGA pair also the FVF's filter bypasses.
   (* keep *) sky130_fd_sc_hd__or2_1 pga_rst_drive (.A(reset), .B(pga_late), .X(pga_rst));
   (* keep *) sky130_fd_sc_hd__nor2_2 pga_rst_b_drive (.A(reset), .B(pga_late), .Y(pga_rst_b));
   (* keep *) sky130_fd_sc_hd__or2_4 tia_rst_drive (.A(reset), .B(tia_late), .X(tia_rst));

@@ -28,6 +28,13 @@ moved settle at sf_cold and 18 dB from 130.5 to 105.7 ns and baseline_shift at t
 stepping in place of gmin stepping for the DC point (gminsteps=0) was five times faster at tt,
 but at ss_cold it failed and fell back to a transient DC point that solved a different state.
 
+The two benches added since, powerup and overload, and the drawn TIA's extracted netlist come on
+top. The powerup run with the 20 us ramp is the longest single run. With the OTA2 of the supply attempt
+(doc/failures.md), the PGA output sat near 0.25 V and rang near 224 MHz while reset was held low
+after that ramp, so the simulator took about 25,000 steps in the 5 us before the reset pulse,
+about 13 CPU-minutes at tt. A looser reltol halved that but moved baseline_error_mv by 6.5 mV,
+so it was not used. Whether the first OTA2 rings there too was not looked at.
+
 Most of what is left is DC points. Every `ac`, `noise` and `tran` solves its own, and with reset
 low the chain's takes 3 to 10 s of CPU against about 1 s for the sweep that follows, so the
 mismatch row of ac18 (100 samples at each of two corners) and the loop bench carry most of the cost.

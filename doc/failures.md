@@ -168,13 +168,15 @@ Holds of 4 and 8 um on the PGA's off plates took pm_tia at tt from 67.7 to 48.3 
 resistance in series with the off units loads the FVF and through it the TIA loop. Fix: nfet
 holds of 1 um only.
 
-## Railed PGA state over mismatch (open)
+## Railed PGA state over mismatch
 
 With the bleed halves (since reverted), 22 of 100 mismatch samples of ac18 at ss_cold solve a DC point with the
 PGA output near 0.19 V (sample 84: sum 13 mV above sum_ref). bw18_mismatch still reads 1.00,
 because each sample's passband is taken against its own peak, so the project row gain18_mismatch
 now holds every sample's mid-band gain. Halving the bleed's return current did not clear samples
-84, 26 and 45 and moved sample 89 into the railed state. The cause is not found yet.
+84, 26 and 45 and moved sample 89 into the railed state. With the first bleed back, its coupling
+at 60 fF and the first OTA2, the sign-off's 200 samples at ss_cold and ss_hot all read 276 to
+370 kOhm mid-band, and gain18_mismatch is met.
 
 ## vcm_ref lagged a power-up with reset low
 
@@ -271,3 +273,29 @@ sit under the MIM. The generator's lone bottom gate contacts are below metal 1's
 an mcon painted over a guard ring's tap contact replaced that contact, and `botc 0` moves the
 generator's origin. Fixes: capacitor lanes 1.6 um out, a metal-3 stub for each bottom plate,
 strapped bottom gate contacts, and body taps in the corners of each ring.
+
+## Burst baseline at ff_hot after the repairs
+
+With the drawn TIA, the resized S2D CMFB and the bias filter bypasses in place, baseline_shift
+read -12.0 mV at ff_hot against 10, where it had read -8.5 mV. Putting back the first S2D CMFB
+(-12.0 mV), the first bias cell (-12.4 mV) or the PGA without its bypass (-11.5 mV) did not
+bring it back, so the cause is spread over the new TIA's gain and loading. 40 fF from each end
+of the bleed to its common node gave -9.5 mV, too close to the row.
+
+Fix: 60 fF each, so the common node follows a one-sided swing more closely. The pair then adds
+30 fF across each feedback capacitor, which the PGA's always-on unit and each Cfs give back.
+Before that trim the same run read -7.95 mV.
+
+## The window comparator broke noise18 at the cold corners
+
+With the bias cell's window comparator across the vcm_ref filter, noise18 read 16.5 uA at
+ss_cold and 191 nA at sf_cold, against 4.5 nA with the first bias cell. With reset low the
+comparator rests near its threshold there, and the small-signal noise analysis amplifies its
+devices' noise through that gain. The first bias cell was put back, so RV-2 is open again.
+
+## The PGA's filter bypass slowed settling at ff_hot
+
+With the bypass on the first OTA2's two mirror filters, settle at ff_hot and 18 dB read 574 ns
+against 400: the N and P pair on the pbias filter has no dummy, and its charge at release moves
+the filtered gate, which then recovers through 370 kOhm and 2 pF. Without the bypass it read
+368 ns. The bypass was taken out, since the first bias cell leaves the powerup rows open anyway.
