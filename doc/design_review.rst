@@ -241,7 +241,9 @@ that those rows do not show. Each case below has a run or row that fails if it c
        from its tap, an 80 uA divider, bypasses of the FVF's and the PGA's bias filters and a
        1 us reset met both powerup rows at every corner tried, but at ss_cold and sf_cold the
        comparator rests near its threshold with reset low and noise18 read 16.5 uA and 191 nA.
-       The first bias cell stays, and so do the FVF's filter bypasses.
+       The first bias cell stays, and so do the FVF's filter bypasses. With the 80 uA divider
+       and the wide bypass every mismatch sample kept its DC point, but without the comparator
+       that cell's DC point at ss_cold failed too (noise18 read 153 uA there).
      - powerup_gain and powerup_baseline at both ramps, every corner (signoff/pending)
    * - RV-3
      - major

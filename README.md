@@ -24,35 +24,74 @@ Transmit Switching and Receive Digitization for Forward-Looking Intravascular Ul
  ctrl: rtl/jasecho_ctrl.sv on sky130_fd_sc_hd, with two RC release delays (circuits/release.spice)
 ```
 
+## Views
+
+| View | Source | Built into | State |
+|---|---|---|---|
+| Schematic | circuits/*.spice, one block a file, top level circuits/jasecho.spice | | every block |
+| Layout | layout/tia.tcl (Magic, the kit's device generators) | build/layout/tia.gds | TIA core only |
+| Extracted netlist | `signoff extract signoff/tia.toml tia` | build/extracted/tia.spice | TIA core; every chain row simulates it |
+| Logic | rtl/jasecho_ctrl.sv, rtl/synth.tcl | build/ctrl/jasecho_ctrl.spice | synthesised onto sky130_fd_sc_hd |
+| Layout picture | layout/render.py | doc/tia_layout.png | |
+| Behavioural model | | | not built yet (signoff/pending) |
+
 ## Results
 
-Every figure below comes from the sign-off run `signoff run signoff/jasecho.toml` of 2026-12-19,
-on the schematic with junction areas and estimated wire loads. No layout is extracted yet, so no
-figure comes from an extracted layout, and the model does not exist yet. The worst value is taken
-over the corners tt, ss_cold, ss_hot, sf_cold and ff_hot and over the gains where the row has them.
+The figures below come from `signoff sim` runs of 2026-12-20 on the circuits of commit d82cd2e,
+with the TIA core simulated from its extracted layout and every other block from its schematic
+with junction areas and estimated wire loads. No figure comes from a model yet. Time allowed
+only some corners of some rows, which the last column names; a row without a figure was not run
+on this design, and the last complete sign-off run (2026-12-19, commit 994f29f, on the schematic
+TIA) met every locked row at all five corners. `signoff run` in CI runs all of them.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| Lower -3 dB point at 18 dB | at most 1 MHz | 0.005 MHz | ff_hot |
-| Upper -3 dB point at 18 dB | at least 16 MHz | 40.4 MHz | ss_cold |
-| Passband yield over mismatch | at least 98 of 100 | 99 of 100 | ss_cold |
-| Input noise at 18 dB, 1 to 16 MHz | at most 8 nA | 5.46 nA | ff_hot |
-| THD at 6 dB, 1 Vpp, 10 MHz | at most -40 dBc | -44.5 dBc | sf_cold |
-| Power | at most 5.5 mW | 3.90 mW | tt |
-| Test-path gain error at 1 MHz | within 0.5 dB | -0.27 dB | sf_cold, 18 dB |
-| Settling after reset | at most 400 ns | 130 ns | sf_cold, 18 dB |
-| Echo gain error, typical | within 1 dB | -0.37 dB | tt, 18 dB |
-| Echo gain error, every corner | within 2 dB | -1.36 dB | ff_hot, 18 dB |
-| Phase margin TIA / FVF / PGA / S2D / CMFB | at least 45 deg | 57.5 / 58.5 / 65.2 / 61.4 / 62.8 deg | ff_hot |
-| Start-up current | at least 1 mA | 1.46 mA | sf_cold |
-| Start-up time | at most 10 us | 7.5 us | sf_cold, 1 us ramp |
-| Output baseline after a 5 us full-scale burst (own row) | within 10 mV | -8.5 mV | ff_hot |
+| Row | Limit | Typical (tt) | Worst run | Where | Corners run |
+|---|---|---|---|---|---|
+| Lower -3 dB point at 18 dB | at most 1 MHz | 0.0027 | 0.00516 | ff_hot | ff_hot, sf_cold, ss_cold, ss_hot, tt |
+| Upper -3 dB point at 18 dB | at least 16 MHz | 58.5 | 40.9 | ss_cold | ff_hot, sf_cold, ss_cold, ss_hot, tt |
+| Passband yield over 100 mismatch samples | at least 0.98 | | 0.94 (47 of the first 50) | ss_cold | ss_cold, 50 samples |
+| Mid-band gain of every mismatch sample (own row) | 254 to 403 kOhm | | 0.001 kOhm (sample 11) | ss_cold | ss_cold, 50 samples |
+| Input noise at 18 dB, 1 to 16 MHz | at most 8 nA | 4.9 | 5.52 | ff_hot | ff_hot, sf_cold, ss_cold, tt |
+| THD at 6 dB, 1 Vpp, 10 MHz | at most -40 dBc |  | -43.7 | sf_cold | ff_hot, sf_cold |
+| Power | at most 5.5 mW | | not run on this design | | |
+| Test-path gain error at 1 MHz | -0.5 to 0.5 dB | | not run on this design | | |
+| Settling after reset | at most 400 ns | 278 | 373 | ff_hot gain_db=18.0 | ff_hot, sf_cold, tt |
+| Echo gain error, typical | -1 to 1 dB | | not run on this design | | |
+| Echo gain error, every corner | -2 to 2 dB | | not run on this design | | |
+| Phase margin, TIA | at least 45 deg | | not run on this design | | |
+| Phase margin, FVF | at least 45 deg | | not run on this design | | |
+| Phase margin, PGA | at least 45 deg | | not run on this design | | |
+| Phase margin, S2D | at least 45 deg | | not run on this design | | |
+| Phase margin, CMFB | at least 45 deg | | not run on this design | | |
+| Start-up current | at least 1 mA |  | 1.46 | sf_cold ramp_us=1 | sf_cold |
+| Start-up time | at most 10 us |  | 7.16 | sf_cold ramp_us=1 | sf_cold |
+| Baseline after a 5 us full-scale burst (own row) | -10 to 10 mV |  | -9.41 | ff_hot | ff_hot, sf_cold |
+| Supply rejection at 18 dB (own row) | at least 26 dB | | not run on this design | | |
+| Baseline 2 us after a 5x overload (own row) | -10 to 10 mV |  | -59.1 | ff_hot | ff_hot, sf_cold |
+| Gain change after a 5x overload (own row) | -1 to 1 dB |  | 0.00495 | ff_hot | ff_hot, sf_cold |
+| Gain after power-up with reset low (own row) | -1 to 1 dB | | not run on this design | | |
+| Baseline after power-up with reset low (own row) | -10 to 10 mV | | not run on this design | | |
+| Saturation margin, OTA1 (own row) | at least 50 mV |  | 60.7 | ss_hot gain_db=18.0 | sf_cold, ss_hot |
+| Saturation margin, OTA2 (own row) | at least 50 mV |  | 17.6 | ss_hot gain_db=18.0 | sf_cold, ss_hot |
+| Saturation margin, OTA3 and CMFB (own row) | at least 50 mV |  | 101 | ss_hot gain_db=18.0 | sf_cold, ss_hot |
+| Gap between switch releases (own row) | at least 20 ns | 32.8 | 24.6 | ff_hot | ff_hot, sf_cold, ss_cold, tt |
+| N to P skew of a switch drive (own row) | at most 0.25 ns | 0.0359 | 0.121 | ss_cold | ff_hot, sf_cold, ss_cold, tt |
 
-The one mismatch sample that misses the passband rows is a second DC solution of the bench, not
-a failure of the chip after a reset; doc/failures.md has the details.
+On this design the passband yield over mismatch misses its locked 0.98: with reset low, 3 of the
+first 50 samples at ss_cold fail every homotopy of the DC point and fall into a dead state, so a
+sign-off run fails until that DC point converges for every sample. doc/failures.md records the
+three circuit variants tried for it in this round and what each broke.
 
-The open items (the model, the logic bench and flow, the drawn TIA, the planted faults still to
-come) are listed in `signoff/pending`, which CI prints.
+The TIA core measures 565.2 x 124.8 um (70,480 um2) and adds 3.0 pF of wiring in its extracted
+netlist. Its own row, the closed-loop bandwidth with the transducer at its input, reads 73.7 MHz
+at tt but about 55 MHz at ss_cold, ss_hot and sf_cold against 60 MHz.
+
+The rows that are not met yet are listed in `signoff/pending`, which CI prints, each with its
+best figure, and the attempts behind them are in doc/failures.md. They are the supply rejection
+(psrr18), the baseline after an overload, the power-up with reset held low, OTA2's headroom at
+1.62 V, the TIA's own bandwidth at the slow corners, and the model, the logic bench and the
+flow, which are not built yet.
+
+![TIA core](doc/tia_layout.png)
 
 ## Pins
 
@@ -66,6 +105,10 @@ come) are listed in `signoff/pending`, which CI prints.
 | reset | digital input | high: every amplifier in unity-gain feedback; its falling edge closes the mode latches and releases the PGA, the TIA and the S2D in turn; hold it high for at least 100 ns |
 | test_en | digital input | taken while reset is high; high connects the test path |
 
+Hold reset high while the supply ramps up. With reset held low through the ramp, vcm_ref charges
+through its filter for about 50 us, and one short reset pulse does not bring the chain into
+normal operation; that case is open (powerup rows in signoff/pending).
+
 The test path expects the tester behind a 1 nF series capacitor, so test_in takes the TIA input's
 own level through Rtest. With test_en high, reset must stay high for 140 us before a test
 measurement, seven time constants of Rtest and that capacitor.
@@ -74,25 +117,44 @@ measurement, seven time constants of Rtest and that capacitor.
 
 `signoff` is a tool the project needs: it runs the benches at every corner and holds each figure
 to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. The project
-also uses ngspice, Yosys and the sky130A kit under `$PDK_ROOT`, as installed on the build
-machine, and numpy, scipy and pytest from PyPI, which the Makefile installs into `build/venv`.
+also uses ngspice, Yosys, Magic, netgen, KLayout and the sky130A kit under `$PDK_ROOT`, as
+installed on the build machine, and numpy and pytest from PyPI, which the Makefile installs into
+`build/venv`.
 
 | Command | What it does |
 |---|---|
-| `make typical` | the main job: builds the control logic and runs every bench once at the typical corner, printing each figure |
-| `make check` | the tests: pytest on the measurement code, then `signoff run signoff/jasecho.toml` whole, then prints `signoff/pending` |
+| `make typical` | the main job: builds the control logic and the TIA layout, then runs every bench once at the typical corner, all at once, printing every figure as each bench finishes |
+| `make check` | the tests: pytest on the measurement code, then `signoff run` whole on every configuration in signoff/ (jasecho.toml and tia.toml), then prints `signoff/pending` |
+| `make settle-mismatch` | settling over 100 mismatch samples at ss_cold and 18 dB, a longer sweep outside CI |
+| `make doc/tia_layout.png` | the layout picture, redrawn from build/layout/tia.gds |
 
-`.ci/run` installs the packages it uses and calls `make check`. In the sign-off run of 2026-12-19
-`signoff run` took 8 minutes on 8 cores (57 minutes of CPU time), within the 30-minute aim, and
-the whole of CI adds about a minute for the Python environment and the tests.
+`.ci/run` installs the packages it uses and calls `make check`.
+
+The whole of `.ci/run` aims at 60 CPU-minutes (user plus sys), so that a 2-core machine finishes
+it well within CI's 120-minute limit. That aim is not met yet, and no complete `.ci/run` of this
+design has been timed. In the runs of 2026-12-20 on 8 cores, the ac18 bench alone (five corners
+and 200 mismatch samples) took about 37 CPU-minutes, one powerup run with the 20 us ramp about
+13 CPU-minutes at tt, and the rest of the benches together about 40 CPU-minutes, which puts the
+whole near 130 CPU-minutes. doc/ci_cost.md records what was made cheaper and the evidence that
+no figure moved.
+
+## Longer sweeps
+
+`make settle-mismatch` runs the settle bench over 100 fixed-seed mismatch samples at ss_cold and
+18 dB, from sweeps/settle_mismatch.toml, which lies outside signoff/ so that CI does not run it.
+It has not been run on this design yet, so no result is recorded (signoff/pending).
 
 ## Layout of the repository
 
 | Folder | Holds |
 |---|---|
 | circuits/ | one block a file, and the top level `jasecho.spice` |
+| layout/ | the Magic script of the TIA core and the script that draws its picture |
 | rtl/ | the control logic, its Yosys script and the netlist writer |
-| benches/ | ngspice decks, the test board, the transducer and the ADC load |
-| measure/ | the Python measurements that the benches call, tested under tests/ |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
-| doc/ | the design review table and the design failures |
+| benches/ | ngspice decks, the test board, the transducer, the ADC load, and the headroom replica writer with its output |
+| measure/ | the Python measurements that the benches call |
+| tests/ | pytest tests of the measurements and the netlists; tests/cases holds their own input files, tests/faults the planted faults |
+| signoff/ | the sign-off configurations (jasecho.toml, tia.toml), the locked limits and the open items |
+| sweeps/ | configurations of the longer sweeps that run outside CI |
+| doc/ | the design review table, the design failures, the run cost of the sign-off, the layout picture |
+| .ci/ | the CI script |

@@ -291,11 +291,15 @@ Before that trim the same run read -7.95 mV.
 With the bias cell's window comparator across the vcm_ref filter, noise18 read 16.5 uA at
 ss_cold and 191 nA at sf_cold, against 4.5 nA with the first bias cell. With reset low the
 comparator rests near its threshold there, and the small-signal noise analysis amplifies its
-devices' noise through that gain. The first bias cell was put back, so RV-2 is open again.
+devices' noise through that gain. Without the comparator, the same cell's DC point at ss_cold
+failed every homotopy and noise18 read 153 uA there. The first bias cell (20 uA divider, narrow
+bypass) is back, so RV-2 is open again. With it the nominal corners converge, but 3 of the first
+50 mismatch samples at ss_cold failed every homotopy of the DC point and fell into a dead state
+(bw_ok 0), which puts bw18_mismatch under its 0.98 yield (open, next item to work).
 
 ## The PGA's filter bypass slowed settling at ff_hot
 
 With the bypass on the first OTA2's two mirror filters, settle at ff_hot and 18 dB read 574 ns
 against 400: the N and P pair on the pbias filter has no dummy, and its charge at release moves
 the filtered gate, which then recovers through 370 kOhm and 2 pF. Without the bypass it read
-368 ns. The bypass was taken out, since the first bias cell leaves the powerup rows open anyway.
+368 ns. The bypass was taken out, since with the first bias cell the powerup rows are open anyway.
