@@ -317,7 +317,7 @@ that those rows do not show. Each case below has a run or row that fails if it c
        listed scipy though nothing imports it, and left tests/ and .ci/ out of its folder
        table. DR-4 and DR-6 still described delay-cell chains and .nodeset, and this table said
        that reviewers worked the cases rather than what was done.
-     - README results with typical and worst value, source and the run's date, commit and
-       verdict; scipy dropped; the folder table completed; DR-4, DR-6 and the introduction
+     - README results with typical and worst value, the corners run, the source and the runs'
+       date and commit; scipy dropped; the folder table completed; DR-4, DR-6 and the introduction
        rewritten.
      - README, this file
