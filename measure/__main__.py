@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from . import bandwidth, loopgain, spectrum, supply, tia, transient
+from .powerup import after_release, figures as powerup_figures
 from .wrdata import BenchDataError, read, vector
 
 RF_OHM = 20e3
@@ -89,22 +90,6 @@ def test1m(folder: Path) -> dict[str, float]:
     return {"gain_error_db": float(error_db), "test_gain_vv": float(np.sign(measured.real) * abs(measured))}
 
 
-def falling_edge(time: np.ndarray, signal: np.ndarray) -> float:
-    half = 0.5 * (signal.max() + signal.min())
-    index = np.nonzero((signal[:-1] >= half) & (signal[1:] < half))[0]
-    if len(index) == 0:
-        raise BenchDataError("reset never falls in the record")
-    k = index[0]
-    return float(time[k] + (signal[k] - half) / (signal[k] - signal[k + 1]) * (time[k + 1] - time[k]))
-
-
-def settle(folder: Path) -> dict[str, float]:
-    time, vectors = read(folder / "settle.dat")
-    output = vector(vectors, "v(outp)", "settle.dat") - vector(vectors, "v(outn)", "settle.dat")
-    edge = falling_edge(time, vector(vectors, "v(reset)", "settle.dat"))
-    return {"settle_ns": transient.settle_time(time, output, edge, 2e-6, 2e-3) * 1e9}
-
-
 def crossing_time(time: np.ndarray, signal: np.ndarray, level: float, rising: bool) -> float:
     """First time the signal crosses level in the given direction, interpolated."""
     if rising:
@@ -117,11 +102,21 @@ def crossing_time(time: np.ndarray, signal: np.ndarray, level: float, rising: bo
     return float(time[k] + (level - signal[k]) / (signal[k + 1] - signal[k]) * (time[k + 1] - time[k]))
 
 
+def falling_edge(time: np.ndarray, signal: np.ndarray) -> float:
+    return crossing_time(time, signal, 0.5 * (signal.max() + signal.min()), rising=False)
+
+
+def settle(folder: Path) -> dict[str, float]:
+    time, vectors = read(folder / "settle.dat")
+    output = vector(vectors, "v(outp)", "settle.dat") - vector(vectors, "v(outn)", "settle.dat")
+    edge = falling_edge(time, vector(vectors, "v(reset)", "settle.dat"))
+    return {"settle_ns": transient.settle_time(time, output, edge, 2e-6, 2e-3) * 1e9}
+
+
 def release(folder: Path) -> dict[str, float]:
     """Gaps between the PGA, TIA and S2D releases, and the skew of each N and P drive."""
     time, vectors = read(folder / "release.dat")
-    supply = float(np.max(vector(vectors, "v(reset)", "release.dat")))
-    half = supply / 2
+    half = 0.5 * float(np.max(vector(vectors, "v(reset)", "release.dat")))
     edges = {}
     figures = {}
     for switch in ("pga", "tia", "s2d"):
@@ -234,14 +229,12 @@ def overload(folder: Path) -> dict[str, float]:
 
 
 def powerup(folder: Path) -> dict[str, float]:
-    from . import powerup as powerup_release
-
     runs = []
     for name in ("powerup_main.dat", "powerup_reference.dat"):
         time, vectors = read(folder / name)
         output = vector(vectors, "v(outp)", name) - vector(vectors, "v(outn)", name)
-        runs.append(powerup_release.after_release(time, output, vector(vectors, "v(reset)", name)))
-    return powerup_release.figures(runs[0], runs[1], FULL_SCALE_PEAK_V / 2)
+        runs.append(after_release(time, output, vector(vectors, "v(reset)", name)))
+    return powerup_figures(runs[0], runs[1], FULL_SCALE_PEAK_V / 2)
 
 
 HEADROOM_BLOCKS = ("tia", "fvf", "pga", "s2d")
