@@ -10,7 +10,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 BENCHES := ac18 noise18 thd6 power test1m settle echo burst loops startup psrr18 overload powerup \
 	headroom release
 
-.PHONY: all typical check test signoff ctrl layout deps clean settle-mismatch
+.PHONY: all typical check test signoff ctrl layout deps clean settle-mismatch dcpoint
 
 all: ctrl
 
@@ -62,6 +62,10 @@ test: deps ctrl
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: deps ctrl layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# Starting guesses for the DC points with reset low; rerun after a circuit change
+dcpoint: deps ctrl layout
+	$(PYTHON) benches/dcpoint.py
 
 # Longer sweeps, outside CI; their results are recorded in the README
 settle-mismatch: deps ctrl layout

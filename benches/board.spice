@@ -7,7 +7,11 @@ xloadp outp vss adc_load
 xloadn outn vss adc_load
 
 * tester reaches test_in through its coupling capacitor
+* Its bias holds the pin at the input common mode, 0.45 vdd, so test_in has a DC level
+* while Stest is open. The 1 MOhm is far above Rtest and the coupling capacitor's reactance.
 ctester tester test_in 1n
+rtester_bias test_in tester_bias 1meg
+vtester_bias tester_bias vss {0.45 * vdd}
 
 * digital pins through 100 Ohm; 00 6 dB, 01 12 dB, 10 18 dB
 vgain1 gain1_drive vss {gain_db > 15 ? vdd : 0}

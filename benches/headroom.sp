@@ -12,6 +12,7 @@ vtester tester 0 0
 xboard in tester outp outn reset vdd 0 board gain_db={gain_db} test_on=0
 
 .include benches/hold.spice
+.include benches/dcpoint.spice
 .control
 op
 .endc

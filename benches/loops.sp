@@ -23,6 +23,7 @@ is2dp 0 xboard.xchip.s2d_p dc 0 ac 0
 is2dn 0 xboard.xchip.s2d_n dc 0 ac 0
 
 .include benches/hold.spice
+.include benches/dcpoint.spice
 .control
 set loop_mode = _run
 .endc

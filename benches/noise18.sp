@@ -13,6 +13,7 @@ iecho 0 in dc 0 ac 1
 xboard in tester outp outn reset vdd 0 board gain_db={gain_db} test_on=0 rm_noisy=0
 
 .include benches/hold.spice
+.include benches/dcpoint.spice
 .control
 noise v(outp, outn) iecho dec 40 1meg 20meg
 .endc

@@ -12,6 +12,7 @@ iecho 0 in 0
 xboard in tester outp outn reset vdd 0 board gain_db={gain_db} test_on=0
 
 .include benches/hold.spice
+.include benches/dcpoint.spice
 .control
 ac dec 10 10k 100meg
 .endc

@@ -11,6 +11,7 @@ vtester tester 0 dc 0 ac 1
 xboard in tester outp outn reset vdd 0 board gain_db={gain_db} test_on=1
 
 .include benches/hold.spice
+.include benches/dcpoint.spice
 .control
 ac lin 1 1meg 1meg
 .endc

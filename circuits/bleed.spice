@@ -1,20 +1,37 @@
-* Symmetric MOS bleed
+* MOS bleed, about 500 MOhm from a to b
 
 .subckt bleed a b vblp vbln vdd vss
 
-* series pair
-* Gates and well sit on the common node side, so both halves see the same
-* Vsg and the swing divides between them instead of rectifying.
-xm1 a g m m sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ unit, lvt keeps g off vss at sf_cold
-xm2 b g m m sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ unit
-xmd g g m m sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ unit, sets the pair's Vsg
+* channel, 16 units in series
+* Well and gates refer to b, which is always the low-impedance side (an OTA output or a
+* bias diode). No bias current enters a, so a has no DC path but this channel and its
+* DC point is unique.
+xc1 a g c1 b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ unit, 16 in series give 16 Ut over 1 nA
+xc2 c1 g c2 b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc3 c2 g c3 b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc4 c3 g c4 b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc5 c4 g c5 b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc6 c5 g c6 b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc7 c6 g c7 b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc8 c7 g c8 b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc9 c8 g c9 b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc10 c9 g c10 b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc11 c10 g c11 b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc12 c11 g c12 b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc13 c12 g c13 b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc14 c13 g c14 b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc15 c14 g c15 b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc16 c15 g b b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* The common node follows the mean of a and b through these, so a one-sided swing
-* splits evenly between the halves and pumps no charge. They must stay large against
-* the well and wire load on m. In series they add 30 fF across the bleed, which the
-* feedback capacitors that carry a bleed give back.
-xcam a m sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ about 60 fF
-xcbm b m sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ matches xcam
+* gate level
+* The diode holds g one Vsg below b at DC, so the channel's resistance does not move
+* with the offsets of the stage. Above about 40 kHz the two capacitors hold g at the
+* mean of a and b instead, so a swing on b alone neither opens the channel on one
+* half-cycle nor pumps charge onto a.
+xd1 b g g b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ two units at 2 nA, 1 nA a unit
+xd2 b g g b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcam a g sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ about 60 fF, with the gates a corner near 40 kHz
+xcbm b g sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ matches xcam
 
 * 1 uA to 40 nA
 * Stack of five because single nfets longer than 8 um fail the ss model check.
@@ -24,18 +41,15 @@ xna3 s2 vbln s3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 p
 xna4 s3 vbln s4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xna5 s4 vbln vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* 40 nA to 0.2 nA
-* Source into m and sink from g come off one reference, so they track and the
-* residue leaking into a and b stays a few percent of the pair current.
+* 40 nA to 2 nA, sunk from g
 * vblp is not used.
-xdq q q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 m=200 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ 200 units, 1/200 per unit
-xps m q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ unit, source into m
-xp2 r q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ unit, feeds the sink mirror
+xdq q q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 m=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ twenty units, 1/20 per unit
+xp2 r q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ unit
 xdr r r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ unit
 xns g r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ unit, sink from g
 
 * wire load, estimate
 cwq q vss 5f
-cwm m vss 5f  $ n-well of the three pfets and wire
+cwg g vss 5f
 
 .ends

@@ -62,7 +62,7 @@ xcin7 pga_in sum sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcin8 pga_in sum sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
 * feedback bank
-xcf1 sum pga_out sky130_fd_pr__cap_mim_m3_1 w=10.33 l=10.33  $ Cu less the 30 fF of the bleed across the bank
+xcf1 sum pga_out sky130_fd_pr__cap_mim_m3_1 w=10.21 l=10.21  $ Cu less the bleed across the bank, centred on the 18 dB test gain
 xcf2 sum plate12 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcf3 sum plate6 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcf4 sum plate6 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03

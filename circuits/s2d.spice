@@ -69,8 +69,8 @@ cwpb pb vss 10f
 * input and feedback capacitors, gain 2
 xcsa in sa sky130_fd_pr__cap_mim_m3_1 w=22.13 l=22.13 $ 1 pF, twice cfs by area
 xcsb ref sb sky130_fd_pr__cap_mim_m3_1 w=22.13 l=22.13
-xcfa sa outn sky130_fd_pr__cap_mim_m3_1 w=15.16 l=15.16 $ 0.5 pF less the 30 fF of the bleed
-xcfb sb outp sky130_fd_pr__cap_mim_m3_1 w=15.16 l=15.16
+xcfa sa outn sky130_fd_pr__cap_mim_m3_1 w=14.97 l=14.97 $ 0.5 pF less the bleed, centred on the test gain at 6 dB
+xcfb sb outp sky130_fd_pr__cap_mim_m3_1 w=14.97 l=14.97
 
 * reset switches
 * Kept small on purpose. Their resistance with cs rolls the reset feedback factor down

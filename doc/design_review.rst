@@ -250,14 +250,15 @@ that those rows do not show. Each case below has a run or row that fails if it c
      - The bleed's current saturated near 0.2 nA, so the PGA had a railed second DC state, and a
        strong echo without a reset left the output baseline 49 mV off at tt and 159 mV at
        ff_hot until the next reset.
-     - Partly. With the first bleed and 60 fF from each end to its common node, every one of
-       the 200 mismatch samples at ss_cold and ss_hot solves the state that the chip reaches
-       after a reset (276 to 370 kOhm mid-band). The overload baseline is still open: a bleed of
-       two halves, each a series pair whose gates sit one diode drop below their own outer
-       terminal, met it at every corner, but with it the DC point with reset low no longer
-       converged at ss_cold and sf_cold (test_gain read -26.8 dB at 18 dB).
-     - gain18_mismatch over the 200 samples of ac18, overload_gain, baseline_shift, and
-       overload_baseline (signoff/pending)
+     - Partly. The bleed now takes no bias current into its terminals: sixteen lvt pfet units in
+       series from the summing node to the output, their well and gate referred to the output
+       through a diode at 2 nA, and 60 fF from each end to the gate, so the gate sits at the mean
+       of both ends in the band. The summing node's only DC path is that channel, so its DC point
+       is unique, and all 205 DC points of ac18 (five corners and 200 mismatch samples) converge
+       directly to the state that the chip reaches after a reset, 284 to 372 kOhm mid-band. The
+       overload baseline is still open.
+     - gain18_mismatch and bw18_mismatch over the 200 samples of ac18, overload_gain,
+       baseline_shift, and overload_baseline (signoff/pending)
    * - RV-4
      - major
      - At ff_hot OTA1's tail carries 637 uA and its N tail held mirror and first at 0.76 V. The
@@ -293,7 +294,9 @@ that those rows do not show. Each case below has a run or row that fails if it c
        extracted TIA is added.
      - Separate DC points dropped, step limits and sweeps set from what each figure needs, the
        loop bench runs only the loops that each run's rows judge, and the crossings are read by
-       a local cubic. doc/ci_cost.md shows every figure before and after.
+       a local cubic. The benches with reset low start their DC points from generated guesses
+       (benches/dcpoint.spice), which takes each from 20 to 35 s of CPU to about 6 s with the
+       same node voltages. doc/ci_cost.md shows every figure before and after.
      - the CPU time that .ci/run prints, recorded in the README
    * - RV-8
      - minor

@@ -1,0 +1,102 @@
+"""Write benches/dcpoint.spice, the starting guesses for DC points with reset low.
+
+With reset low the chain's DC point hangs on the bleeds, and ngspice reaches it only by gmin
+stepping, which costs 20 to 30 s of CPU a run. Started from a nearby solution, Newton converges
+in a few iterations. This script solves the DC point at 18 dB with `signoff sim`, with the TIA
+from its extracted layout as the benches see it, at one corner per supply (ss_cold for 1.62 V,
+tt for 1.8 V and ff_hot for 1.98 V), and writes each node's value as a .nodeset that picks its value by the deck's vdd. Select levels
+follow gain_db. Nodes that depend on test_en, and nodes named by extraction, are left out.
+
+A guess only sets where Newton starts; the DC point is still solved to the simulator's
+tolerances. After a circuit change, run `make dcpoint` so that the guesses stay close.
+
+Usage: python3 benches/dcpoint.py [--out FILE] [--runs DIR] [--reuse]
+"""
+
+import argparse
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CORNERS = {"ss_cold": 1.62, "tt": 1.8, "ff_hot": 1.98}
+BOARD = "xboard.xchip.xcore."
+
+# Pin-driven and test-mode nodes: sources set the first, test_en the second
+SKIP = re.compile(r"^(vdd|reset|tester|xboard\.(gain|test|want|reset|tester)|.*\.(test|test_b|test_far)$)")
+
+# Select levels by gain code, as benches/board.spice drives them. A gain_db of 0 is the loop
+# bench's own setting, which runs the chain at 18 dB.
+SELECT = {
+    BOARD + "sel12": "(gain_db > 0) && (gain_db < 15) ? vdd : 0",
+    BOARD + "sel12_b": "(gain_db > 0) && (gain_db < 15) ? 0 : vdd",
+    BOARD + "sel6": "(gain_db > 0) && (gain_db < 9) ? vdd : 0",
+    BOARD + "sel6_b": "(gain_db > 0) && (gain_db < 9) ? 0 : vdd",
+    BOARD + "xctrl.gain_q_0": "(gain_db > 9) && (gain_db < 15) ? vdd : 0",
+}
+
+
+def read_dump(path: Path) -> dict[str, float]:
+    """Node voltages from ngspice's `print all` of an operating point."""
+    if not path.is_file():
+        raise SystemExit(f"dcpoint: {path} is missing; the DC-point run did not finish")
+    nodes = {}
+    for line in path.read_text().splitlines():
+        if "=" not in line:
+            continue
+        name, value = (part.strip() for part in line.split("=", 1))
+        if name.startswith(("m.", "@", "v.", "i(")) or "#" in name or ":" in name:
+            continue
+        try:
+            nodes[name] = float(value)
+        except ValueError:
+            raise SystemExit(f"dcpoint: unreadable line in {path}: {line!r}") from None
+    if not nodes:
+        raise SystemExit(f"dcpoint: no node voltages in {path}")
+    return nodes
+
+
+def nodeset_lines(solutions: dict[str, dict[str, float]]) -> list[str]:
+    low, typical, high = (solutions[corner] for corner in CORNERS)
+    lines = []
+    for name in sorted(typical):
+        if SKIP.match(name) or name not in low or name not in high:
+            continue
+        if name in SELECT:
+            value = SELECT[name]
+        else:
+            value = f"vdd < 1.71 ? {low[name]:.6e} : vdd < 1.89 ? {typical[name]:.6e} : {high[name]:.6e}"
+        lines.append(f".nodeset v({name})={{{value}}}")
+    missing = set(SELECT) - {line.split("(")[1].split(")")[0] for line in lines}
+    if missing:
+        raise SystemExit(f"dcpoint: select nodes not found in the DC point: {sorted(missing)}")
+    return lines
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--out", type=Path, default=ROOT / "benches" / "dcpoint.spice")
+    parser.add_argument("--runs", type=Path, default=ROOT / "build" / "dcpoint")
+    parser.add_argument("--reuse", action="store_true", help="read the runs already in --runs")
+    args = parser.parse_args(argv)
+
+    if not args.reuse:
+        command = ["signoff", "sim", "sweeps/dcpoint.toml", "dcpoint", "--samples", "0",
+                   "--corner", ",".join(CORNERS), "-j", "3", "--out", str(args.runs)]
+        subprocess.run(command, cwd=ROOT, check=True)
+
+    solutions = {corner: read_dump(args.runs / "spec" / "dcpoint" / corner / "dcpoint.txt")
+                 for corner in CORNERS}
+    lines = nodeset_lines(solutions)
+    header = [
+        "* Starting guesses for DC points with reset low, written by benches/dcpoint.py; do not edit.",
+        "* Solved with the extracted TIA at " + ", ".join(f"{c} for {v} V" for c, v in CORNERS.items()) + ".",
+    ]
+    args.out.write_text("\n".join(header + lines) + "\n")
+    print(f"dcpoint: {len(lines)} nodes written to {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

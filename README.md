@@ -76,10 +76,10 @@ TIA) met every locked row at all five corners. `signoff run` in CI runs all of t
 | Gap between switch releases (own row) | at least 20 ns | 32.8 | 24.6 | ff_hot | ff_hot, sf_cold, ss_cold, tt |
 | N to P skew of a switch drive (own row) | at most 0.25 ns | 0.0359 | 0.121 | ss_cold | ff_hot, sf_cold, ss_cold, tt |
 
-On this design the passband yield over mismatch misses its locked 0.98: with reset low, 3 of the
-first 50 samples at ss_cold fail every homotopy of the DC point and fall into a dead state, so a
-sign-off run fails until that DC point converges for every sample. doc/failures.md records the
-three circuit variants tried for it in this round and what each broke.
+Every DC point with reset low is unique on this design: the bleeds take no bias current into
+their terminals, so the PGA's and S2D's summing nodes have no DC path but the bleed channel.
+Those benches start their DC points from benches/dcpoint.spice, written by `make dcpoint`, which
+cuts each from 20 to 35 s of CPU to about 6 s with the same solution (doc/ci_cost.md).
 
 The TIA core measures 565.2 x 124.8 um (70,480 um2) and adds 3.0 pF of wiring in its extracted
 netlist. Its own row, the closed-loop bandwidth with the transducer at its input, reads 73.7 MHz
@@ -89,7 +89,8 @@ The rows that are not met yet are listed in `signoff/pending`, which CI prints, 
 best figure, and the attempts behind them are in doc/failures.md. They are the supply rejection
 (psrr18), the baseline after an overload, the power-up with reset held low, OTA2's headroom at
 1.62 V, the TIA's own bandwidth at the slow corners, and the model, the logic bench and the
-flow, which are not built yet.
+flow, which are not built yet. The overload baseline is worse with the new bleed than with the
+first one (-665 mV against -59 mV at ff_hot), which traded it for a unique DC point.
 
 ![TIA core](doc/tia_layout.png)
 
@@ -99,7 +100,7 @@ flow, which are not built yet.
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V, one supply for analog and control |
 | in | analog input | transducer element; sits at vcm_ref |
-| test_in | analog input | tester voltage, AC coupled through 1 nF on the board |
+| test_in | analog input | tester voltage, AC coupled through 1 nF on the board and biased at 0.45 vdd through 1 MOhm |
 | outp, outn | analog output | to the ADC, common mode vdd/2, full scale 1 Vpp differential |
 | gain1, gain0 | digital input | 00 6 dB, 01 12 dB, 10 and 11 18 dB, taken while reset is high |
 | reset | digital input | high: every amplifier in unity-gain feedback; its falling edge closes the mode latches and releases the PGA, the TIA and the S2D in turn; hold it high for at least 100 ns |
@@ -111,7 +112,10 @@ normal operation; that case is open (powerup rows in signoff/pending).
 
 The test path expects the tester behind a 1 nF series capacitor, so test_in takes the TIA input's
 own level through Rtest. With test_en high, reset must stay high for 140 us before a test
-measurement, seven time constants of Rtest and that capacitor.
+measurement, seven time constants of Rtest and that capacitor. The test board also biases
+test_in at 0.45 vdd through 1 MOhm, as a tester would, so the pin keeps a DC level while Stest is
+open. Against the 1 nF coupling (160 Ohm at 1 MHz) that resistor draws under 0.02% of the test
+signal.
 
 ## Building and testing
 
@@ -126,6 +130,7 @@ installed on the build machine, and numpy and pytest from PyPI, which the Makefi
 | `make typical` | the main job: builds the control logic and the TIA layout, then runs every bench once at the typical corner, all at once, printing every figure as each bench finishes |
 | `make check` | the tests: pytest on the measurement code, then `signoff run` whole on every configuration in signoff/ (jasecho.toml and tia.toml), then prints `signoff/pending` |
 | `make settle-mismatch` | settling over 100 mismatch samples at ss_cold and 18 dB, a longer sweep outside CI |
+| `make dcpoint` | writes benches/dcpoint.spice, the starting guesses of the DC points with reset low, from runs at ss_cold, tt and ff_hot; run it after a circuit change |
 | `make doc/tia_layout.png` | the layout picture, redrawn from build/layout/tia.gds |
 
 `.ci/run` installs the packages it uses and calls `make check`.
@@ -151,10 +156,10 @@ It has not been run on this design yet, so no result is recorded (signoff/pendin
 | circuits/ | one block a file, and the top level `jasecho.spice` |
 | layout/ | the Magic script of the TIA core and the script that draws its picture |
 | rtl/ | the control logic, its Yosys script and the netlist writer |
-| benches/ | ngspice decks, the test board, the transducer, the ADC load, and the headroom replica writer with its output |
+| benches/ | ngspice decks, the test board, the transducer, the ADC load, and two generators with their outputs (headroom replicas, DC-point guesses) |
 | measure/ | the Python measurements that the benches call |
 | tests/ | pytest tests of the measurements and the netlists; tests/cases holds their own input files, tests/faults the planted faults |
 | signoff/ | the sign-off configurations (jasecho.toml, tia.toml), the locked limits and the open items |
-| sweeps/ | configurations of the longer sweeps that run outside CI |
+| sweeps/ | configurations that run outside CI: the longer sweeps and the DC points behind benches/dcpoint.spice |
 | doc/ | the design review table, the design failures, the run cost of the sign-off, the layout picture |
 | .ci/ | the CI script |

@@ -108,3 +108,25 @@ line read 0.17 MHz low. The old loops results at ff_hot, read with the cubic, gi
 degrees, and a sweep of 200 points a decade around the crossing gives 57.296 degrees, against
 57.529 from the straight line. Twenty points a decade stay in both benches, because ten moved the
 upper -3 dB point at tt by 0.19 MHz and pm_tia at ff_hot by 0.14 degrees even with the cubic.
+
+## Starting guesses for the DC points with reset low
+
+With reset low, a DC point of the chain reached its solution only through gmin stepping, after
+direct iteration and dynamic gmin stepping had failed, at 20 to 35 s of CPU a point. The benches
+that solve such points (ac18, noise18, test1m, loops, psrr18, headroom) now include
+benches/dcpoint.spice, a `.nodeset` per node written by benches/dcpoint.py from the DC points
+of `make dcpoint` at ss_cold, tt and ff_hot, picked by the deck's vdd. Direct iteration then
+converges in a few steps. A guess moves only the start of the iteration, so each DC point is the
+same solution to the simulator's tolerance. The run below was made on the same circuits, once
+with the guesses and once with the include line taken out, `signoff sim --samples 0 -j 1` at tt
+and ss_cold, 2026-12-20.
+
+| Bench | Runs | CPU before | CPU after | Figures that moved |
+|---|---|---|---|---|
+| ac18 | 2 | 82.0 s | 29.4 s | none in the printed digits (f_low_mhz, f_high_mhz, peak_kohm) |
+| noise18 | 2 | 82.3 s | 29.6 s | none (in_rms_na 4.9007 and 4.4794) |
+| test1m | 6 | 221.8 s | 53.7 s | one by 1e-6 dB (ss_cold, 6 dB) |
+
+The loop bench still needs gmin stepping for its DC points with reset high, because the guesses
+are those of reset low. thd6 solves its first DC point with reset low but then runs a transient
+from reset high, so it does not include the guesses.

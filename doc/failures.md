@@ -303,3 +303,53 @@ With the bypass on the first OTA2's two mirror filters, settle at ff_hot and 18 
 against 400: the N and P pair on the pbias filter has no dummy, and its charge at release moves
 the filtered gate, which then recovers through 370 kOhm and 2 pF. Without the bypass it read
 368 ns. The bypass was taken out, since with the first bias cell the powerup rows are open anyway.
+
+## The bleed's bias current had no DC path out of the summing node
+
+With the first bleed, the DC point with reset low failed direct iteration and dynamic gmin
+stepping at every corner, and at ss_cold (12 dB) also true gmin and source stepping. The
+transient DC point that ngspice falls back on runs for 10 us only, so it stopped with vcm_ref at
+0.571 V against its 0.729 V tap (the 8 MOhm filter alone takes 48 us) and test_gain read
+-1.15 dB there. In the CI run on the same circuits, 10 of 100 mismatch samples at ss_cold fell
+into such states and bw18_mismatch read 0.90. The cause is in the bleed: its common node takes
+0.2 nA from a source and gives it back through a sink mirrored from the same reference, so the
+mismatch between the two flows out through the channel, and the channel's current saturates at
+about the same 0.2 nA. A 300 MOhm resistor in place of the PGA's bleed let dynamic gmin stepping
+converge at ss_cold.
+
+Fix: a bleed with no bias current into its terminals (circuits/bleed.spice). Sixteen lvt pfet
+units in series run from a to b with their well on b, the low-impedance side. A diode of two
+units from b, sunk with 2 nA, holds their gate one Vsg below b at DC, so the channel's resistance
+(about 540 MOhm at tt) does not move with the stage's offset. Above about 40 kHz the 60 fF
+capacitors from a and b hold the gate near their mean. With a 4 nA sink (about 270 MOhm) the
+frozen offset drifted faster and settle read 411 ns at ss_cold and 18 dB, against 306 ns at 2 nA. The only DC path at a is
+now the channel, so the DC point with reset low is unique. The bleed adds 33 fF across each
+feedback capacitor at tt, and the test gain read -0.24 to -0.43 dB. The PGA's always-on unit
+(w 10.21) and each Cfs (w 14.97) were trimmed, which centres the test gain within 0.06 dB at tt,
+sf_cold and ff_hot.
+
+With this bleed every DC point still needed gmin stepping (20 to 35 s of CPU each), and source
+stepping alone, which was five times faster, reached a wrong state at tt and sf_cold and for 10 of
+30 samples at ss_hot. Two changes made direct iteration converge. The test board now biases
+test_in through 1 MOhm at 0.45 vdd, as a tester does, because with Stest open the pin sat at
+1.1 to 1.2 V on junction leakage alone and direct iteration from a guess failed at ff_hot. And the
+reset-low benches start from benches/dcpoint.spice, a .nodeset per node written by
+benches/dcpoint.py from the DC points at ss_cold, tt and ff_hot, picked by vdd. From it each DC
+point converges in a few iterations (about 6 s of CPU per run, parsing included), with the same
+node voltages to 1e-7 V as gmin stepping gives. A guess only moves the start, so a stale file
+costs time, not correctness, unless it is so far off that the homotopies fail: `make dcpoint`
+writes it again after a circuit change.
+
+## The overload baseline with the new bleed (open)
+
+With the bleed whose gate follows its output through a diode, the overload row read -665 mV at
+ff_hot and -144 to -385 mV at the other corners, against -59 mV with the first bleed. The likely
+cause, not yet confirmed by probing the gate, is that while the PGA output swings far above the
+summing node the diode pulls the gate up with it, so the channel stays near its bias current in
+that half-cycle, while on the other half-cycle the gate follows the capacitive mean and the
+channel conducts strongly. The summing node would then lose charge on every cycle and keep it
+until the next reset. Two variants were run. Wells on vdd instead of the output (eight wide short
+units) settled in 877 ns at ff_hot and 509 ns at ss_cold at 18 dB, for a cause not looked into.
+An nfet channel with its gate one Vgs above the output failed every homotopy of the DC point at
+ss_cold, tt and ff_hot. The bleed with its wells on the output stays, since it holds every
+locked row and a unique DC point, and the overload baseline stays open.
