@@ -255,8 +255,10 @@ that those rows do not show. Each case below has a run or row that fails if it c
        through a diode at 2 nA, and 60 fF from each end to the gate, so the gate sits at the mean
        of both ends in the band. The summing node's only DC path is that channel, so its DC point
        is unique, and all 205 DC points of ac18 (five corners and 200 mismatch samples) converge
-       directly to the state that the chip reaches after a reset, 284 to 372 kOhm mid-band. The
-       overload baseline is still open.
+       directly to the state that the chip reaches after a reset, 356 to 373 kOhm mid-band (CI run
+       of commit 458de68). The overload baseline is still open and worse than with the first
+       bleed (-665 mV at ff_hot). Settling over 100 mismatch samples at ss_cold misses in 17 of
+       them (doc/failures.md).
      - gain18_mismatch and bw18_mismatch over the 200 samples of ac18, overload_gain,
        baseline_shift, and overload_baseline (signoff/pending)
    * - RV-4

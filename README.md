@@ -37,44 +37,49 @@ Transmit Switching and Receive Digitization for Forward-Looking Intravascular Ul
 
 ## Results
 
-The figures below come from `signoff sim` runs of 2026-12-20 on the circuits of commit d82cd2e,
-with the TIA core simulated from its extracted layout and every other block from its schematic
-with junction areas and estimated wire loads. No figure comes from a model yet. Time allowed
-only some corners of some rows, which the last column names; a row without a figure was not run
-on this design, and the last complete sign-off run (2026-12-19, commit 994f29f, on the schematic
-TIA) met every locked row at all five corners. `signoff run` in CI runs all of them.
+The figures below come from a complete `.ci/run` in a clean clone of commit 458de68 on
+2026-12-20, which ran `signoff run` on both configurations. Every chain figure simulates the TIA
+core from its extracted layout and every other block from its schematic with junction areas and
+estimated wire loads; none comes from a model yet. Typical is tt at 6, 12 and 18 dB where a row
+runs at each gain. The circuits have not changed since that run.
 
-| Row | Limit | Typical (tt) | Worst run | Where | Corners run |
+| Row | Limit | Typical (tt) | Worst | Where | Runs |
 |---|---|---|---|---|---|
-| Lower -3 dB point at 18 dB | at most 1 MHz | 0.0027 | 0.00516 | ff_hot | ff_hot, sf_cold, ss_cold, ss_hot, tt |
-| Upper -3 dB point at 18 dB | at least 16 MHz | 58.5 | 40.9 | ss_cold | ff_hot, sf_cold, ss_cold, ss_hot, tt |
-| Passband yield over 100 mismatch samples | at least 0.98 | | 0.94 (47 of the first 50) | ss_cold | ss_cold, 50 samples |
-| Mid-band gain of every mismatch sample (own row) | 254 to 403 kOhm | | 0.001 kOhm (sample 11) | ss_cold | ss_cold, 50 samples |
-| Input noise at 18 dB, 1 to 16 MHz | at most 8 nA | 4.9 | 5.52 | ff_hot | ff_hot, sf_cold, ss_cold, tt |
-| THD at 6 dB, 1 Vpp, 10 MHz | at most -40 dBc |  | -43.7 | sf_cold | ff_hot, sf_cold |
-| Power | at most 5.5 mW | | not run on this design | | |
-| Test-path gain error at 1 MHz | -0.5 to 0.5 dB | | not run on this design | | |
-| Settling after reset | at most 400 ns | 278 | 373 | ff_hot gain_db=18.0 | ff_hot, sf_cold, tt |
-| Echo gain error, typical | -1 to 1 dB | | not run on this design | | |
-| Echo gain error, every corner | -2 to 2 dB | | not run on this design | | |
-| Phase margin, TIA | at least 45 deg | | not run on this design | | |
-| Phase margin, FVF | at least 45 deg | | not run on this design | | |
-| Phase margin, PGA | at least 45 deg | | not run on this design | | |
-| Phase margin, S2D | at least 45 deg | | not run on this design | | |
-| Phase margin, CMFB | at least 45 deg | | not run on this design | | |
-| Start-up current | at least 1 mA |  | 1.46 | sf_cold ramp_us=1 | sf_cold |
-| Start-up time | at most 10 us |  | 7.16 | sf_cold ramp_us=1 | sf_cold |
-| Baseline after a 5 us full-scale burst (own row) | -10 to 10 mV |  | -9.41 | ff_hot | ff_hot, sf_cold |
-| Supply rejection at 18 dB (own row) | at least 26 dB | | not run on this design | | |
-| Baseline 2 us after a 5x overload (own row) | -10 to 10 mV |  | -59.1 | ff_hot | ff_hot, sf_cold |
-| Gain change after a 5x overload (own row) | -1 to 1 dB |  | 0.00495 | ff_hot | ff_hot, sf_cold |
-| Gain after power-up with reset low (own row) | -1 to 1 dB | | not run on this design | | |
-| Baseline after power-up with reset low (own row) | -10 to 10 mV | | not run on this design | | |
-| Saturation margin, OTA1 (own row) | at least 50 mV |  | 60.7 | ss_hot gain_db=18.0 | sf_cold, ss_hot |
-| Saturation margin, OTA2 (own row) | at least 50 mV |  | 17.6 | ss_hot gain_db=18.0 | sf_cold, ss_hot |
-| Saturation margin, OTA3 and CMFB (own row) | at least 50 mV |  | 101 | ss_hot gain_db=18.0 | sf_cold, ss_hot |
-| Gap between switch releases (own row) | at least 20 ns | 32.8 | 24.6 | ff_hot | ff_hot, sf_cold, ss_cold, tt |
-| N to P skew of a switch drive (own row) | at most 0.25 ns | 0.0359 | 0.121 | ss_cold | ff_hot, sf_cold, ss_cold, tt |
+| Lower -3 dB point at 18 dB | at most 1 MHz | 0.002 | 0.0034 | ff_hot | 5 corners |
+| Upper -3 dB point at 18 dB | at least 16 MHz | 58.6 | 41.0 | ss_cold | 5 corners |
+| Passband yield over 100 mismatch samples | at least 0.98 | | 1.00 | ss_cold and ss_hot | 200 samples |
+| Mid-band gain of every mismatch sample (own row) | 254 to 403 kOhm | | 373 | ss_hot sample 88 | 200 samples |
+| Input noise at 18 dB, 1 to 16 MHz | at most 8 nA | 4.90 | 5.52 | ff_hot | 5 corners |
+| THD at 6 dB, 1 Vpp, 10 MHz | at most -40 dBc | -57.5 | -43.7 | sf_cold | 5 corners |
+| Power | at most 5.5 mW | 3.90 | | | tt only |
+| Test-path gain error at 1 MHz | -0.5 to 0.5 dB | 0.02, 0.02, 0.03 | 0.05 | ff_hot, 6 dB | 5 corners, 3 gains |
+| Settling after reset | at most 400 ns | 78, 87, 286 | 377 | ff_hot, 18 dB | 5 corners, 3 gains |
+| Echo gain error, typical | -1 to 1 dB | 0.07, -0.003, -0.11 | -0.11 | tt, 18 dB | 3 gains |
+| Echo gain error, every corner | -2 to 2 dB | 0.07, -0.003, -0.11 | 1.27 | ss_hot, 6 dB | 5 corners, 3 gains |
+| Phase margin, TIA | at least 45 deg | 60.4 | 47.7 | ff_hot | 5 corners |
+| Phase margin, FVF | at least 45 deg | 64.6 | 58.3 | ff_hot | 5 corners |
+| Phase margin, PGA | at least 45 deg | 78.2, 74.2, 70.0 | 65.0 | ff_hot, 18 dB | 5 corners, 3 gains |
+| Phase margin, S2D | at least 45 deg | 62.5 | 60.7 | ff_hot | 5 corners |
+| Phase margin, CMFB | at least 45 deg | 61.1 | 58.8 | ff_hot | 5 corners |
+| Start-up current | at least 1 mA | 2.17 | 1.46 | sf_cold, 1 us ramp | 5 corners, 2 ramps |
+| Start-up time | at most 10 us | 5.07 (1 us ramp) | 7.16 | sf_cold, 1 us ramp | 5 corners, 2 ramps |
+| Baseline after a 5 us full-scale burst (own row) | -10 to 10 mV | -2.8 | -7.4 | ss_cold | 5 corners |
+| Supply rejection at 18 dB (own row) | at least 26 dB | -18.4 | -18.7 | sf_cold | 5 corners |
+| Baseline 2 us after a 5x overload (own row) | -10 to 10 mV | -397 | -665 | ff_hot | 5 corners |
+| Gain change after a 5x overload (own row) | -1 to 1 dB | -0.004 | -0.010 | ff_hot | 5 corners |
+| Gain after power-up with reset low (own row) | -1 to 1 dB | -61.1 (1 us), -82.3 (20 us) | -82.3 | tt, 20 us ramp | 5 corners, 2 ramps |
+| Baseline after power-up with reset low (own row) | -10 to 10 mV | 33.4 | -757 | ff_hot, 1 us ramp | 5 corners, 2 ramps |
+| Saturation margin, OTA1 (own row) | at least 50 mV | 72.1 | 60.7 | ss_hot | 5 corners, 3 gains |
+| Saturation margin, OTA2 (own row) | at least 50 mV | 64.7 | 17.6 | ss_hot | 5 corners, 3 gains |
+| Saturation margin, OTA3 and CMFB (own row) | at least 50 mV | 167 | 101 | ss_hot | 5 corners, 3 gains |
+| Gap between switch releases (own row) | at least 20 ns | 32.8 | 24.6 | ff_hot | 5 corners |
+| N to P skew of a switch drive (own row) | at most 0.25 ns | 0.036 | 0.121 | ss_cold | 5 corners |
+| TIA alone, closed-loop bandwidth (tia.toml) | at least 60 MHz | 73.8 | 55.0 | ss_hot | 5 corners, extracted |
+
+In the same run the planted fault pga_sel12_on_plate6 was caught by the test-path row (-15.2 dB
+at 12 dB and tt), and the drawn slip tia_test_strap_on_feedback by LVS. rtest_half_length was
+not caught, because its patch to circuits/tia.spice no longer reaches a chain that simulates the
+extracted TIA; it stays listed as a miss.
 
 Every DC point with reset low is unique on this design: the bleeds take no bias current into
 their terminals, so the PGA's and S2D's summing nodes have no DC path but the bleed channel.
@@ -82,8 +87,7 @@ Those benches start their DC points from benches/dcpoint.spice, written by `make
 cuts each from 20 to 35 s of CPU to about 6 s with the same solution (doc/ci_cost.md).
 
 The TIA core measures 565.2 x 124.8 um (70,480 um2) and adds 3.0 pF of wiring in its extracted
-netlist. Its own row, the closed-loop bandwidth with the transducer at its input, reads 73.7 MHz
-at tt but about 55 MHz at ss_cold, ss_hot and sf_cold against 60 MHz.
+netlist.
 
 The rows that are not met yet are listed in `signoff/pending`, which CI prints, each with its
 best figure, and the attempts behind them are in doc/failures.md. They are the supply rejection
@@ -136,18 +140,22 @@ installed on the build machine, and numpy and pytest from PyPI, which the Makefi
 `.ci/run` installs the packages it uses and calls `make check`.
 
 The whole of `.ci/run` aims at 60 CPU-minutes (user plus sys), so that a 2-core machine finishes
-it well within CI's 120-minute limit. That aim is not met yet, and no complete `.ci/run` of this
-design has been timed. In the runs of 2026-12-20 on 8 cores, the ac18 bench alone (five corners
-and 200 mismatch samples) took about 37 CPU-minutes, one powerup run with the 20 us ramp about
-13 CPU-minutes at tt, and the rest of the benches together about 40 CPU-minutes, which puts the
-whole near 130 CPU-minutes. doc/ci_cost.md records what was made cheaper and the evidence that
-no figure moved.
+it well within CI's 120-minute limit. That aim is not met. The complete `.ci/run` of commit
+458de68 in a clean clone (2026-12-20, 8 cores) took 36 minutes and 159 CPU-minutes (155.5 user,
+3.2 sys), which is about 80 minutes on 2 cores. For its first 20 minutes a mismatch sweep shared
+the machine. Summed over each bench's runs, ac18 with its 200 mismatch samples, powerup (ten
+runs, the 20 us ramp the longest), loops, settle and thd6 take the most, and the two circuit
+faults rerun test1m at every corner and gain. doc/ci_cost.md records what was made cheaper and
+the evidence that no figure moved.
 
 ## Longer sweeps
 
 `make settle-mismatch` runs the settle bench over 100 fixed-seed mismatch samples at ss_cold and
 18 dB, from sweeps/settle_mismatch.toml, which lies outside signoff/ so that CI does not run it.
-It has not been run on this design yet, so no result is recorded (signoff/pending).
+On this design (run of 2026-12-20, schematic blocks and the extracted TIA) it read 206 to 519 ns,
+mean 330 ns, and 17 of the 100 samples took longer than 400 ns, so the sweep fails. The
+specification's settle row, which holds the nominal sample at every corner, is met. The cause of
+the slow samples is open (doc/failures.md).
 
 ## Layout of the repository
 

@@ -353,3 +353,12 @@ units) settled in 877 ns at ff_hot and 509 ns at ss_cold at 18 dB, for a cause n
 An nfet channel with its gate one Vgs above the output failed every homotopy of the DC point at
 ss_cold, tt and ff_hot. The bleed with its wells on the output stays, since it holds every
 locked row and a unique DC point, and the overload baseline stays open.
+
+## Settling over mismatch at ss_cold (open)
+
+`make settle-mismatch` (100 samples at ss_cold and 18 dB, 2026-12-20, this design) read 206 to
+519 ns, with 17 samples over 400 ns; the nominal sample reads 306 ns. In the worst sample (52)
+the output stands 20 mV off after release and still drifts about 1.6 mV a microsecond at 400 ns,
+far faster than the bleeds' time constants of about a millisecond, so the 2 mV band around the
+value at 2 us is entered late. Which node carries that drift was not looked into. The settle row
+of the specification is judged at the nominal samples of every corner, where it holds.
