@@ -140,13 +140,31 @@ installed on the build machine, and numpy and pytest from PyPI, which the Makefi
 `.ci/run` installs the packages it uses and calls `make check`.
 
 The whole of `.ci/run` aims at 60 CPU-minutes (user plus sys), so that a 2-core machine finishes
-it well within CI's 120-minute limit. That aim is not met. The complete `.ci/run` of commit
-458de68 in a clean clone (2026-12-20, 8 cores) took 36 minutes and 159 CPU-minutes (155.5 user,
-3.2 sys), which is about 80 minutes on 2 cores. For its first 20 minutes a mismatch sweep shared
-the machine. Summed over each bench's runs, ac18 with its 200 mismatch samples, powerup (ten
-runs, the 20 us ramp the longest), loops, settle and thd6 take the most, and the two circuit
-faults rerun test1m at every corner and gain. doc/ci_cost.md records what was made cheaper and
-the evidence that no figure moved.
+it well within CI's 120-minute limit. That aim is not met. A complete `.ci/run` of commit d79efde
+in a clean clone, alone on an 8-core machine (2026-12-20), took 29 minutes and 141 CPU-minutes
+(138.1 user, 2.9 sys), which is about 75 minutes on 2 cores. The split below is the time of each
+bench's runs added up, which on a machine with a free core per run is close to their CPU time.
+
+| Part | Runs | Minutes |
+|---|---|---|
+| powerup | 10 | 27.4 |
+| ac18 | 205 | 17.4 |
+| loops | 20 | 13.4 |
+| settle | 15 | 10.4 |
+| burst | 5 | 9.4 |
+| release | 5 | 9.2 |
+| startup | 10 | 9.0 |
+| echo | 15 | 8.7 |
+| overload | 5 | 8.0 |
+| thd6 | 5 | 5.1 |
+| headroom, test1m, noise18, power, psrr18 | 41 | 5.1 |
+| faults (test1m again at every corner and gain, twice) | 30 | about 12 |
+| tia.toml, tests, synthesis and layout | | about 2 |
+
+One fault run alone, pga_sel12_on_plate6 at sf_cold and 12 dB, takes about 10 minutes: the
+planted slip leaves a PGA plate without a DC path, every homotopy fails and ngspice falls back to
+a transient DC point. doc/ci_cost.md records what was made cheaper and the evidence that no
+figure moved.
 
 ## Longer sweeps
 
