@@ -362,3 +362,14 @@ the output stands 20 mV off after release and still drifts about 1.6 mV a micros
 far faster than the bleeds' time constants of about a millisecond, so the 2 mV band around the
 value at 2 us is entered late. Which node carries that drift was not looked into. The settle row
 of the specification is judged at the nominal samples of every corner, where it holds.
+
+## OTA2's NMOS side short of headroom at 1.62 V (open)
+
+headroom_pga read 17.6 mV at ss_hot (xnpc, the sink of the P cascode bias) and 20.8 mV (xtail),
+and 45.5 mV at sf_cold for the input pair. Every mirror off ibf ran at the overdrive of the 2/1
+diode xib, so xib, xnpb and xnpc went to 8/1, and xtail to 240 um. That took xnpc to 89 mV and
+xtail to 50 mV at ss_hot, but the input pair stays at 45 mV at sf_cold. Raising the N cascode
+gate to give the pair more Vds (xnnc at half its width, xtail at 320 um) put the pair at 115 mV
+there, but the reference-side cascode xncr fell to -85 mV at ff_hot, because ncas rides on the
+pair's source and so rises with vdd while the tail's gate does not. The first step is kept. The
+row stays open until OTA2's cascode bias stops tracking vdd on one side only.
