@@ -9,15 +9,15 @@
 .nodeset v(xboard.xchip.cm_o)={vdd < 1.71 ? 4.928659e-01 : vdd < 1.89 ? 7.160618e-01 : 9.563047e-01}
 .nodeset v(xboard.xchip.fvf_i)={vdd < 1.71 ? 5.226820e-01 : vdd < 1.89 ? 5.026180e-01 : 4.773569e-01}
 .nodeset v(xboard.xchip.fvf_o)={vdd < 1.71 ? 5.226820e-01 : vdd < 1.89 ? 5.026180e-01 : 4.773569e-01}
-.nodeset v(xboard.xchip.pga_i)={vdd < 1.71 ? 7.288916e-01 : vdd < 1.89 ? 8.098469e-01 : 8.906161e-01}
-.nodeset v(xboard.xchip.pga_o)={vdd < 1.71 ? 7.288916e-01 : vdd < 1.89 ? 8.098469e-01 : 8.906161e-01}
+.nodeset v(xboard.xchip.pga_i)={vdd < 1.71 ? 7.289178e-01 : vdd < 1.89 ? 8.098850e-01 : 8.907360e-01}
+.nodeset v(xboard.xchip.pga_o)={vdd < 1.71 ? 7.289178e-01 : vdd < 1.89 ? 8.098850e-01 : 8.907360e-01}
 .nodeset v(xboard.xchip.s2d_n)={vdd < 1.71 ? 8.193776e-01 : vdd < 1.89 ? 9.024001e-01 : 9.811669e-01}
 .nodeset v(xboard.xchip.s2d_p)={vdd < 1.71 ? 8.193776e-01 : vdd < 1.89 ? 9.024001e-01 : 9.811669e-01}
 .nodeset v(xboard.xchip.tia_i)={vdd < 1.71 ? 7.290778e-01 : vdd < 1.89 ? 8.099763e-01 : 8.909135e-01}
 .nodeset v(xboard.xchip.tia_o)={vdd < 1.71 ? 7.290778e-01 : vdd < 1.89 ? 8.099763e-01 : 8.909135e-01}
 .nodeset v(xboard.xchip.xcore.fvf_out)={vdd < 1.71 ? 1.210767e+00 : vdd < 1.89 ? 1.147886e+00 : 1.062195e+00}
 .nodeset v(xboard.xchip.xcore.ib_fvf)={vdd < 1.71 ? 6.811325e-01 : vdd < 1.89 ? 6.675789e-01 : 6.578144e-01}
-.nodeset v(xboard.xchip.xcore.ib_pga)={vdd < 1.71 ? 6.817088e-01 : vdd < 1.89 ? 6.661175e-01 : 6.527878e-01}
+.nodeset v(xboard.xchip.xcore.ib_pga)={vdd < 1.71 ? 7.827753e-01 : vdd < 1.89 ? 7.781455e-01 : 7.866411e-01}
 .nodeset v(xboard.xchip.xcore.ib_s2d)={vdd < 1.71 ? 6.698027e-01 : vdd < 1.89 ? 6.528160e-01 : 6.368025e-01}
 .nodeset v(xboard.xchip.xcore.ib_tia)={vdd < 1.71 ? 7.533481e-01 : vdd < 1.89 ? 7.494253e-01 : 7.575444e-01}
 .nodeset v(xboard.xchip.xcore.pga_rst)={vdd < 1.71 ? 3.271326e-09 : vdd < 1.89 ? 4.672139e-09 : 3.588155e-08}
@@ -93,48 +93,48 @@
 .nodeset v(xboard.xchip.xcore.xfvf.xrib.rb)={vdd < 1.71 ? 6.811325e-01 : vdd < 1.89 ? 6.675789e-01 : 6.578144e-01}
 .nodeset v(xboard.xchip.xcore.xfvf.xrpb.rb)={vdd < 1.71 ? 9.736482e-01 : vdd < 1.89 ? 1.265087e+00 : 1.571318e+00}
 .nodeset v(xboard.xchip.xcore.xfvf.z)={vdd < 1.71 ? 5.824747e-01 : vdd < 1.89 ? 5.533352e-01 : 5.233636e-01}
-.nodeset v(xboard.xchip.xcore.xpga.drain_r)={vdd < 1.71 ? 2.481387e-01 : vdd < 1.89 ? 3.572359e-01 : 4.793490e-01}
-.nodeset v(xboard.xchip.xcore.xpga.drain_s)={vdd < 1.71 ? 2.483698e-01 : vdd < 1.89 ? 3.587295e-01 : 4.847943e-01}
-.nodeset v(xboard.xchip.xcore.xpga.gate_p)={vdd < 1.71 ? 5.375738e-01 : vdd < 1.89 ? 7.670320e-01 : 1.015811e+00}
-.nodeset v(xboard.xchip.xcore.xpga.ibf)={vdd < 1.71 ? 6.817088e-01 : vdd < 1.89 ? 6.661175e-01 : 6.527878e-01}
-.nodeset v(xboard.xchip.xcore.xpga.ncas)={vdd < 1.71 ? 1.015334e+00 : vdd < 1.89 ? 1.133782e+00 : 1.274264e+00}
-.nodeset v(xboard.xchip.xcore.xpga.pbias)={vdd < 1.71 ? 5.375956e-01 : vdd < 1.89 ? 7.670709e-01 : 1.015863e+00}
-.nodeset v(xboard.xchip.xcore.xpga.pbias_f)={vdd < 1.71 ? 5.375956e-01 : vdd < 1.89 ? 7.670709e-01 : 1.015863e+00}
-.nodeset v(xboard.xchip.xcore.xpga.pbias_top)={vdd < 1.71 ? 1.399137e+00 : vdd < 1.89 ? 1.531994e+00 : 1.637321e+00}
-.nodeset v(xboard.xchip.xcore.xpga.pcas)={vdd < 1.71 ? 1.881050e-01 : vdd < 1.89 ? 3.405504e-01 : 4.675065e-01}
+.nodeset v(xboard.xchip.xcore.xpga.drain_r)={vdd < 1.71 ? 2.486009e-01 : vdd < 1.89 ? 3.576686e-01 : 4.811496e-01}
+.nodeset v(xboard.xchip.xcore.xpga.drain_s)={vdd < 1.71 ? 2.484622e-01 : vdd < 1.89 ? 3.585660e-01 : 4.844213e-01}
+.nodeset v(xboard.xchip.xcore.xpga.gate_p)={vdd < 1.71 ? 5.381113e-01 : vdd < 1.89 ? 7.679573e-01 : 1.017132e+00}
+.nodeset v(xboard.xchip.xcore.xpga.ibf)={vdd < 1.71 ? 7.827753e-01 : vdd < 1.89 ? 7.781455e-01 : 7.866411e-01}
+.nodeset v(xboard.xchip.xcore.xpga.ncas)={vdd < 1.71 ? 1.014866e+00 : vdd < 1.89 ? 1.132735e+00 : 1.272591e+00}
+.nodeset v(xboard.xchip.xcore.xpga.pbias)={vdd < 1.71 ? 5.381333e-01 : vdd < 1.89 ? 7.679966e-01 : 1.017184e+00}
+.nodeset v(xboard.xchip.xcore.xpga.pbias_f)={vdd < 1.71 ? 5.381333e-01 : vdd < 1.89 ? 7.679966e-01 : 1.017184e+00}
+.nodeset v(xboard.xchip.xcore.xpga.pbias_top)={vdd < 1.71 ? 1.404129e+00 : vdd < 1.89 ? 1.534547e+00 : 1.640495e+00}
+.nodeset v(xboard.xchip.xcore.xpga.pcas)={vdd < 1.71 ? 1.950922e-01 : vdd < 1.89 ? 3.450107e-01 : 4.733800e-01}
 .nodeset v(xboard.xchip.xcore.xpga.plate12)={vdd < 1.71 ? 7.290099e-01 : vdd < 1.89 ? 8.100100e-01 : 8.910015e-01}
 .nodeset v(xboard.xchip.xcore.xpga.plate6)={vdd < 1.71 ? 7.290099e-01 : vdd < 1.89 ? 8.100100e-01 : 8.910014e-01}
-.nodeset v(xboard.xchip.xcore.xpga.pseudo)={vdd < 1.71 ? 1.151766e+00 : vdd < 1.89 ? 1.386282e+00 : 1.630938e+00}
-.nodeset v(xboard.xchip.xcore.xpga.ref)={vdd < 1.71 ? 7.021684e-01 : vdd < 1.89 ? 6.844955e-01 : 6.702188e-01}
-.nodeset v(xboard.xchip.xcore.xpga.rp_mid)={vdd < 1.71 ? 5.375737e-01 : vdd < 1.89 ? 7.670397e-01 : 1.015824e+00}
-.nodeset v(xboard.xchip.xcore.xpga.source)={vdd < 1.71 ? 1.256068e-01 : vdd < 1.89 ? 2.206658e-01 : 3.176403e-01}
-.nodeset v(xboard.xchip.xcore.xpga.sum)={vdd < 1.71 ? 7.290075e-01 : vdd < 1.89 ? 8.099377e-01 : 8.907235e-01}
-.nodeset v(xboard.xchip.xcore.xpga.top_r)={vdd < 1.71 ? 1.410266e+00 : vdd < 1.89 ? 1.541136e+00 : 1.643937e+00}
-.nodeset v(xboard.xchip.xcore.xpga.top_s)={vdd < 1.71 ? 1.410480e+00 : vdd < 1.89 ? 1.542100e+00 : 1.645729e+00}
-.nodeset v(xboard.xchip.xcore.xpga.xbf.c1)={vdd < 1.71 ? 7.290002e-01 : vdd < 1.89 ? 8.099320e-01 : 8.907168e-01}
-.nodeset v(xboard.xchip.xcore.xpga.xbf.c10)={vdd < 1.71 ? 7.289350e-01 : vdd < 1.89 ? 8.098809e-01 : 8.906563e-01}
-.nodeset v(xboard.xchip.xcore.xpga.xbf.c11)={vdd < 1.71 ? 7.289278e-01 : vdd < 1.89 ? 8.098752e-01 : 8.906496e-01}
-.nodeset v(xboard.xchip.xcore.xpga.xbf.c12)={vdd < 1.71 ? 7.289205e-01 : vdd < 1.89 ? 8.098696e-01 : 8.906429e-01}
-.nodeset v(xboard.xchip.xcore.xpga.xbf.c13)={vdd < 1.71 ? 7.289133e-01 : vdd < 1.89 ? 8.098639e-01 : 8.906362e-01}
-.nodeset v(xboard.xchip.xcore.xpga.xbf.c14)={vdd < 1.71 ? 7.289061e-01 : vdd < 1.89 ? 8.098583e-01 : 8.906295e-01}
-.nodeset v(xboard.xchip.xcore.xpga.xbf.c15)={vdd < 1.71 ? 7.288989e-01 : vdd < 1.89 ? 8.098526e-01 : 8.906228e-01}
-.nodeset v(xboard.xchip.xcore.xpga.xbf.c2)={vdd < 1.71 ? 7.289930e-01 : vdd < 1.89 ? 8.099263e-01 : 8.907101e-01}
-.nodeset v(xboard.xchip.xcore.xpga.xbf.c3)={vdd < 1.71 ? 7.289857e-01 : vdd < 1.89 ? 8.099206e-01 : 8.907033e-01}
-.nodeset v(xboard.xchip.xcore.xpga.xbf.c4)={vdd < 1.71 ? 7.289784e-01 : vdd < 1.89 ? 8.099149e-01 : 8.906966e-01}
-.nodeset v(xboard.xchip.xcore.xpga.xbf.c5)={vdd < 1.71 ? 7.289712e-01 : vdd < 1.89 ? 8.099092e-01 : 8.906899e-01}
-.nodeset v(xboard.xchip.xcore.xpga.xbf.c6)={vdd < 1.71 ? 7.289639e-01 : vdd < 1.89 ? 8.099036e-01 : 8.906832e-01}
-.nodeset v(xboard.xchip.xcore.xpga.xbf.c7)={vdd < 1.71 ? 7.289567e-01 : vdd < 1.89 ? 8.098979e-01 : 8.906764e-01}
-.nodeset v(xboard.xchip.xcore.xpga.xbf.c8)={vdd < 1.71 ? 7.289494e-01 : vdd < 1.89 ? 8.098922e-01 : 8.906697e-01}
-.nodeset v(xboard.xchip.xcore.xpga.xbf.c9)={vdd < 1.71 ? 7.289422e-01 : vdd < 1.89 ? 8.098866e-01 : 8.906630e-01}
-.nodeset v(xboard.xchip.xcore.xpga.xbf.g)={vdd < 1.71 ? 2.954008e-01 : vdd < 1.89 ? 5.287379e-01 : 7.887304e-01}
+.nodeset v(xboard.xchip.xcore.xpga.pseudo)={vdd < 1.71 ? 1.152203e+00 : vdd < 1.89 ? 1.387034e+00 : 1.632016e+00}
+.nodeset v(xboard.xchip.xcore.xpga.ref)={vdd < 1.71 ? 7.427910e-01 : vdd < 1.89 ? 7.288650e-01 : 7.231494e-01}
+.nodeset v(xboard.xchip.xcore.xpga.rp_mid)={vdd < 1.71 ? 5.381111e-01 : vdd < 1.89 ? 7.679651e-01 : 1.017145e+00}
+.nodeset v(xboard.xchip.xcore.xpga.source)={vdd < 1.71 ? 1.260107e-01 : vdd < 1.89 ? 2.212337e-01 : 3.184781e-01}
+.nodeset v(xboard.xchip.xcore.xpga.sum)={vdd < 1.71 ? 7.290337e-01 : vdd < 1.89 ? 8.099757e-01 : 8.908434e-01}
+.nodeset v(xboard.xchip.xcore.xpga.top_r)={vdd < 1.71 ? 1.415518e+00 : vdd < 1.89 ? 1.544009e+00 : 1.647525e+00}
+.nodeset v(xboard.xchip.xcore.xpga.top_s)={vdd < 1.71 ? 1.415439e+00 : vdd < 1.89 ? 1.544653e+00 : 1.648919e+00}
+.nodeset v(xboard.xchip.xcore.xpga.xbf.c1)={vdd < 1.71 ? 7.290264e-01 : vdd < 1.89 ? 8.099700e-01 : 8.908367e-01}
+.nodeset v(xboard.xchip.xcore.xpga.xbf.c10)={vdd < 1.71 ? 7.289612e-01 : vdd < 1.89 ? 8.099189e-01 : 8.907762e-01}
+.nodeset v(xboard.xchip.xcore.xpga.xbf.c11)={vdd < 1.71 ? 7.289539e-01 : vdd < 1.89 ? 8.099133e-01 : 8.907695e-01}
+.nodeset v(xboard.xchip.xcore.xpga.xbf.c12)={vdd < 1.71 ? 7.289467e-01 : vdd < 1.89 ? 8.099076e-01 : 8.907628e-01}
+.nodeset v(xboard.xchip.xcore.xpga.xbf.c13)={vdd < 1.71 ? 7.289395e-01 : vdd < 1.89 ? 8.099020e-01 : 8.907561e-01}
+.nodeset v(xboard.xchip.xcore.xpga.xbf.c14)={vdd < 1.71 ? 7.289323e-01 : vdd < 1.89 ? 8.098963e-01 : 8.907494e-01}
+.nodeset v(xboard.xchip.xcore.xpga.xbf.c15)={vdd < 1.71 ? 7.289250e-01 : vdd < 1.89 ? 8.098906e-01 : 8.907427e-01}
+.nodeset v(xboard.xchip.xcore.xpga.xbf.c2)={vdd < 1.71 ? 7.290191e-01 : vdd < 1.89 ? 8.099643e-01 : 8.908299e-01}
+.nodeset v(xboard.xchip.xcore.xpga.xbf.c3)={vdd < 1.71 ? 7.290118e-01 : vdd < 1.89 ? 8.099586e-01 : 8.908232e-01}
+.nodeset v(xboard.xchip.xcore.xpga.xbf.c4)={vdd < 1.71 ? 7.290046e-01 : vdd < 1.89 ? 8.099529e-01 : 8.908165e-01}
+.nodeset v(xboard.xchip.xcore.xpga.xbf.c5)={vdd < 1.71 ? 7.289973e-01 : vdd < 1.89 ? 8.099473e-01 : 8.908098e-01}
+.nodeset v(xboard.xchip.xcore.xpga.xbf.c6)={vdd < 1.71 ? 7.289901e-01 : vdd < 1.89 ? 8.099416e-01 : 8.908031e-01}
+.nodeset v(xboard.xchip.xcore.xpga.xbf.c7)={vdd < 1.71 ? 7.289828e-01 : vdd < 1.89 ? 8.099359e-01 : 8.907964e-01}
+.nodeset v(xboard.xchip.xcore.xpga.xbf.c8)={vdd < 1.71 ? 7.289756e-01 : vdd < 1.89 ? 8.099303e-01 : 8.907897e-01}
+.nodeset v(xboard.xchip.xcore.xpga.xbf.c9)={vdd < 1.71 ? 7.289684e-01 : vdd < 1.89 ? 8.099246e-01 : 8.907829e-01}
+.nodeset v(xboard.xchip.xcore.xpga.xbf.g)={vdd < 1.71 ? 2.954266e-01 : vdd < 1.89 ? 5.287755e-01 : 7.888494e-01}
 .nodeset v(xboard.xchip.xcore.xpga.xbf.q)={vdd < 1.71 ? 7.777623e-01 : vdd < 1.89 ? 1.008442e+00 : 1.260627e+00}
 .nodeset v(xboard.xchip.xcore.xpga.xbf.r)={vdd < 1.71 ? 4.849944e-01 : vdd < 1.89 ? 4.414512e-01 : 3.856631e-01}
 .nodeset v(xboard.xchip.xcore.xpga.xbf.s1)={vdd < 1.71 ? 9.957295e-02 : vdd < 1.89 ? 1.126045e-01 : 1.338951e-01}
 .nodeset v(xboard.xchip.xcore.xpga.xbf.s2)={vdd < 1.71 ? 6.336280e-02 : vdd < 1.89 ? 7.189893e-02 : 8.586784e-02}
 .nodeset v(xboard.xchip.xcore.xpga.xbf.s3)={vdd < 1.71 ? 3.793953e-02 : vdd < 1.89 ? 4.314585e-02 : 5.167388e-02}
 .nodeset v(xboard.xchip.xcore.xpga.xbf.s4)={vdd < 1.71 ? 1.748918e-02 : vdd < 1.89 ? 1.992287e-02 : 2.391222e-02}
-.nodeset v(xboard.xchip.xcore.xpga.xrib.rb)={vdd < 1.71 ? 6.817088e-01 : vdd < 1.89 ? 6.661175e-01 : 6.527878e-01}
-.nodeset v(xboard.xchip.xcore.xpga.xrpb.rb)={vdd < 1.71 ? 5.375956e-01 : vdd < 1.89 ? 7.670709e-01 : 1.015863e+00}
+.nodeset v(xboard.xchip.xcore.xpga.xrib.rb)={vdd < 1.71 ? 7.827753e-01 : vdd < 1.89 ? 7.781455e-01 : 7.866411e-01}
+.nodeset v(xboard.xchip.xcore.xpga.xrpb.rb)={vdd < 1.71 ? 5.381333e-01 : vdd < 1.89 ? 7.679966e-01 : 1.017184e+00}
 .nodeset v(xboard.xchip.xcore.xrelease_s2d.m)={vdd < 1.71 ? 1.620000e+00 : vdd < 1.89 ? 1.800000e+00 : 1.980000e+00}
 .nodeset v(xboard.xchip.xcore.xrelease_s2d.n)={vdd < 1.71 ? 3.271326e-09 : vdd < 1.89 ? 4.672139e-09 : 3.588148e-08}
 .nodeset v(xboard.xchip.xcore.xrelease_s2d.xr.rb)={vdd < 1.71 ? 3.271326e-09 : vdd < 1.89 ? 4.672139e-09 : 3.588148e-08}
@@ -149,7 +149,7 @@
 .nodeset v(xboard.xchip.xcore.xs2d.xbla.c11)={vdd < 1.71 ? 8.193735e-01 : vdd < 1.89 ? 9.023990e-01 : 9.811491e-01}
 .nodeset v(xboard.xchip.xcore.xs2d.xbla.c12)={vdd < 1.71 ? 8.193743e-01 : vdd < 1.89 ? 9.023992e-01 : 9.811527e-01}
 .nodeset v(xboard.xchip.xcore.xs2d.xbla.c13)={vdd < 1.71 ? 8.193751e-01 : vdd < 1.89 ? 9.023994e-01 : 9.811562e-01}
-.nodeset v(xboard.xchip.xcore.xs2d.xbla.c14)={vdd < 1.71 ? 8.193759e-01 : vdd < 1.89 ? 9.023996e-01 : 9.811598e-01}
+.nodeset v(xboard.xchip.xcore.xs2d.xbla.c14)={vdd < 1.71 ? 8.193759e-01 : vdd < 1.89 ? 9.023997e-01 : 9.811598e-01}
 .nodeset v(xboard.xchip.xcore.xs2d.xbla.c15)={vdd < 1.71 ? 8.193768e-01 : vdd < 1.89 ? 9.023999e-01 : 9.811634e-01}
 .nodeset v(xboard.xchip.xcore.xs2d.xbla.c2)={vdd < 1.71 ? 8.193661e-01 : vdd < 1.89 ? 9.023972e-01 : 9.811170e-01}
 .nodeset v(xboard.xchip.xcore.xs2d.xbla.c3)={vdd < 1.71 ? 8.193669e-01 : vdd < 1.89 ? 9.023974e-01 : 9.811206e-01}

@@ -124,7 +124,7 @@ ed_pga_xtail rd_pga_xtail 0 xboard.xchip.xcore.xpga.source 0 1
 eg_pga_xtail rg_pga_xtail 0 xboard.xchip.xcore.xpga.ref 0 1
 es_pga_xtail rs_pga_xtail 0 0 0 1
 eb_pga_xtail rb_pga_xtail 0 0 0 1
-xr_pga_xtail rd_pga_xtail rg_pga_xtail rs_pga_xtail rb_pga_xtail sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54
+xr_pga_xtail rd_pga_xtail rg_pga_xtail rs_pga_xtail rb_pga_xtail sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
 ed_pga_xps rd_pga_xps 0 xboard.xchip.xcore.xpga.top_s 0 1
 eg_pga_xps rg_pga_xps 0 xboard.xchip.xcore.xpga.gate_p 0 1
 es_pga_xps rs_pga_xps 0 vdd 0 1
@@ -159,7 +159,7 @@ ed_pga_xnpb rd_pga_xnpb 0 xboard.xchip.xcore.xpga.pbias 0 1
 eg_pga_xnpb rg_pga_xnpb 0 xboard.xchip.xcore.xpga.ibf 0 1
 es_pga_xnpb rs_pga_xnpb 0 0 0 1
 eb_pga_xnpb rb_pga_xnpb 0 0 0 1
-xr_pga_xnpb rd_pga_xnpb rg_pga_xnpb rs_pga_xnpb rb_pga_xnpb sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+xr_pga_xnpb rd_pga_xnpb rg_pga_xnpb rs_pga_xnpb rb_pga_xnpb sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 ed_pga_xppb rd_pga_xppb 0 xboard.xchip.xcore.xpga.pbias_top 0 1
 eg_pga_xppb rg_pga_xppb 0 xboard.xchip.xcore.xpga.pbias 0 1
 es_pga_xppb rs_pga_xppb 0 vdd 0 1
@@ -174,7 +174,7 @@ ed_pga_xnpc rd_pga_xnpc 0 xboard.xchip.xcore.xpga.pcas 0 1
 eg_pga_xnpc rg_pga_xnpc 0 xboard.xchip.xcore.xpga.ibf 0 1
 es_pga_xnpc rs_pga_xnpc 0 0 0 1
 eb_pga_xnpc rb_pga_xnpc 0 0 0 1
-xr_pga_xnpc rd_pga_xnpc rg_pga_xnpc rs_pga_xnpc rb_pga_xnpc sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+xr_pga_xnpc rd_pga_xnpc rg_pga_xnpc rs_pga_xnpc rb_pga_xnpc sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 ed_pga_xpnc rd_pga_xpnc 0 xboard.xchip.xcore.xpga.ncas 0 1
 eg_pga_xpnc rg_pga_xpnc 0 xboard.xchip.xcore.xpga.pbias_f 0 1
 es_pga_xpnc rs_pga_xpnc 0 vdd 0 1

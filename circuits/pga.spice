@@ -3,11 +3,11 @@
 .subckt pga pga_in ota_out pga_out vcm_ref ib pga_rst pga_rst_b sel12 sel12_b sel6 sel6_b vblp vbln vdd vss
 
 * bias
-xib ib ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32  $ takes ib, wide for a low Vdsat in every mirror
-xnpb pbias ibf vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32  $ 10 uA
+xib ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ takes ib
+xnpb pbias ibf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 10 uA
 xppb pbias_top pbias vdd vdd sky130_fd_pr__pfet_01v8 w=7.2 l=0.35 ad=2.088 as=2.088 pd=14.98 ps=14.98  $ 1/28 of the P inputs, about 8.4 uA
 xppbc pbias pcas pbias_top vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.5 ad=1.044 as=1.044 pd=7.78 ps=7.78  $ cascode replica, same Vsd as the inputs
-xnpc pcas ibf vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32  $ 10 uA
+xnpc pcas ibf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 10 uA
 xppc pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long and narrow, Vsg of the cascode plus 0.25 V
 xpnc ncas pbias_f vdd vdd sky130_fd_pr__pfet_01v8 w=7.2 l=0.35 ad=2.088 as=2.088 pd=14.98 ps=14.98  $ about 9 uA
 * The N cascode gate rides on the input pair source, so the input Vds holds
@@ -27,7 +27,7 @@ xns drain_s sum source vss sky130_fd_pr__nfet_01v8_lvt w=180 l=0.35 nf=18 ad=26.
 xnr drain_r vcm_ref source vss sky130_fd_pr__nfet_01v8_lvt w=180 l=0.35 nf=18 ad=26.1 as=29 pd=185.22 ps=205.8
 * The tail follows the reference branch, so the N pair takes exactly the P
 * current and both halves of the signal reach ota_out.
-xtail source ref vss vss sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54  $ low Vdsat, source is near 0.1 V at ss_cold
+xtail source ref vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06  $ low Vdsat, source is near 0.1 V at ss_cold
 xps top_s gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.35 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38  $ about 230 uA, regular pfet for ro, its gate is free to sit low
 xpr top_r pbias_f vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.35 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
 

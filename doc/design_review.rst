@@ -277,10 +277,8 @@ that those rows do not show. Each case below has a run or row that fails if it c
        mode sat 27 mV below vocm at ff_hot.
      - S2D: CMFB input pair three times wider and xpc at 99.2 um, which balances the CMFB at
        nearly equal branch currents; the smallest margin is 98 mV and the output common mode is
-       within 11 mV of vocm. OTA2: partly. Its ibf mirrors at 8/1 and a 240 um tail take the
-       bias sink to 89 mV and the tail to 50 mV at ss_hot, but the input pair has 45 mV at
-       sf_cold, and giving it more Vds puts the reference-side cascode into triode at ff_hot
-       (doc/failures.md).
+       within 11 mV of vocm. OTA2: open, because its resized bias came with the OTA2 of RV-1,
+       which was withdrawn.
      - headroom_s2d, and headroom_pga (signoff/pending), at every gain and corner
    * - RV-6
      - minor

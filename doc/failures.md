@@ -366,10 +366,14 @@ of the specification is judged at the nominal samples of every corner, where it 
 ## OTA2's NMOS side short of headroom at 1.62 V (open)
 
 headroom_pga read 17.6 mV at ss_hot (xnpc, the sink of the P cascode bias) and 20.8 mV (xtail),
-and 45.5 mV at sf_cold for the input pair. Every mirror off ibf ran at the overdrive of the 2/1
-diode xib, so xib, xnpb and xnpc went to 8/1, and xtail to 240 um. That took xnpc to 89 mV and
-xtail to 50 mV at ss_hot, but the input pair stays at 45 mV at sf_cold. Raising the N cascode
-gate to give the pair more Vds (xnnc at half its width, xtail at 320 um) put the pair at 115 mV
-there, but the reference-side cascode xncr fell to -85 mV at ff_hot, because ncas rides on the
-pair's source and so rises with vdd while the tail's gate does not. The first step is kept. The
-row stays open until OTA2's cascode bias stops tracking vdd on one side only.
+and 45.5 mV at sf_cold for the input pair. Every mirror off ibf runs at the overdrive of the 2/1
+diode xib. With xib, xnpb and xnpc at 8/1 and xtail at 240 um, xnpc read 89 mV and xtail 50 mV
+at ss_hot, but the input pair stayed at 45 mV at sf_cold. Raising the N cascode gate to give the
+pair more Vds (xnnc at half its width, xtail at 320 um) put the pair at 115 mV there, but the
+reference-side cascode xncr fell to -85 mV at ff_hot, because ncas rides on the pair's source
+and so rises with vdd while the tail's gate does not. The first step then went through CI, where
+noise18's DC point at sf_cold failed direct iteration and every homotopy and fell back to a
+transient DC point, so noise18 read 4.4 mA. That DC point was already the weakest one, since on
+the committed circuits it needs gmin stepping. An `op` in place of the noise analysis in the
+failing deck converged directly, so the noise analysis reaches its DC point differently; that
+was not looked into further. Both steps were taken back, and the row stays open at 17.6 mV.
