@@ -4,8 +4,8 @@ With reset low the chain's DC point hangs on the bleeds, and ngspice reaches it 
 stepping, which costs 20 to 30 s of CPU a run. Started from a nearby solution, Newton converges
 in a few iterations. This script solves the DC point at 18 dB with `signoff sim`, with the TIA
 from its extracted layout as the benches see it, at one corner per supply (ss_cold for 1.62 V,
-tt for 1.8 V and ff_hot for 1.98 V), and writes each node's value as a .nodeset that picks its value by the deck's vdd. Select levels
-follow gain_db. Nodes that depend on test_en, and nodes named by extraction, are left out.
+tt for 1.8 V and ff_hot for 1.98 V), and writes each node's value as a .nodeset that picks
+its value by the deck's vdd. Select levels follow gain_db. Nodes that depend on test_en, and nodes named by extraction, are left out.
 
 A guess only sets where Newton starts; the DC point is still solved to the simulator's
 tolerances. After a circuit change, run `make dcpoint` so that the guesses stay close.

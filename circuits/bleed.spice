@@ -26,8 +26,8 @@ xc16 c15 g b b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps
 * gate level
 * The diode holds g one Vsg below b at DC, so the channel's resistance does not move
 * with the offsets of the stage. Above about 40 kHz the two capacitors hold g at the
-* mean of a and b instead, so a swing on b alone neither opens the channel on one
-* half-cycle nor pumps charge onto a.
+* mean of a and b instead, so a full-scale swing on b opens the channel alike on both
+* half-cycles. A swing far beyond full scale turns the diode on and does pump charge.
 xd1 b g g b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ two units at 2 nA, 1 nA a unit
 xd2 b g g b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcam a g sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ about 60 fF, with the gates a corner near 40 kHz

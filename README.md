@@ -170,7 +170,7 @@ figure moved.
 
 `make settle-mismatch` runs the settle bench over 100 fixed-seed mismatch samples at ss_cold and
 18 dB, from sweeps/settle_mismatch.toml, which lies outside signoff/ so that CI does not run it.
-On this design (run of 2026-12-20, schematic blocks and the extracted TIA) it read 206 to 519 ns,
+On the circuits of commit 458de68 (run of 2026-12-20, schematic blocks and the extracted TIA) it read 206 to 519 ns,
 mean 330 ns, and 17 of the 100 samples took longer than 400 ns, so the sweep fails. The
 specification's settle row, which holds the nominal sample at every corner, is met. The cause of
 the slow samples is open (doc/failures.md).

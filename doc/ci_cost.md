@@ -117,9 +117,9 @@ that solve such points (ac18, noise18, test1m, loops, psrr18, headroom) now incl
 benches/dcpoint.spice, a `.nodeset` per node written by benches/dcpoint.py from the DC points
 of `make dcpoint` at ss_cold, tt and ff_hot, picked by the deck's vdd. Direct iteration then
 converges in a few steps. A guess moves only the start of the iteration, so each DC point is the
-same solution to the simulator's tolerance. The run below was made on the same circuits, once
-with the guesses and once with the include line taken out, `signoff sim --samples 0 -j 1` at tt
-and ss_cold, 2026-12-20.
+same solution to the simulator's tolerance. The run below was made on the circuits of commit 458de68
+(schematic blocks, extracted TIA), once with the guesses and once with the include line taken
+out, `signoff sim --samples 0 -j 1` at tt and ss_cold, 2026-12-20.
 
 | Bench | Runs | CPU before | CPU after | Figures that moved |
 |---|---|---|---|---|
@@ -128,5 +128,6 @@ and ss_cold, 2026-12-20.
 | test1m | 6 | 221.8 s | 53.7 s | one by 1e-6 dB (ss_cold, 6 dB) |
 
 The loop bench still needs gmin stepping for its DC points with reset high, because the guesses
-are those of reset low. thd6 solves its first DC point with reset low but then runs a transient
+are those of reset low, and noise18 at sf_cold still needs it for its own DC point although an
+`op` of the same deck converges directly. thd6 solves its first DC point with reset low but then runs a transient
 from reset high, so it does not include the guesses.

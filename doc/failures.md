@@ -306,6 +306,9 @@ the filtered gate, which then recovers through 370 kOhm and 2 pF. Without the by
 
 ## The bleed's bias current had no DC path out of the summing node
 
+The runs of this entry and the four after it (2026-12-20) simulate the TIA from its extracted
+layout and every other block from its schematic.
+
 With the first bleed, the DC point with reset low failed direct iteration and dynamic gmin
 stepping at every corner, and at ss_cold (12 dB) also true gmin and source stepping. The
 transient DC point that ngspice falls back on runs for 10 us only, so it stopped with vcm_ref at
