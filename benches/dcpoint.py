@@ -1,11 +1,14 @@
-"""Write benches/dcpoint.spice, the starting guesses for DC points with reset low.
+"""Write benches/dcpoint.spice, the starting guesses for the chain's DC points.
 
 With reset low the chain's DC point hangs on the bleeds, and ngspice reaches it only by gmin
-stepping, which costs 20 to 30 s of CPU a run. Started from a nearby solution, Newton converges
-in a few iterations. This script solves the DC point at 18 dB with `signoff sim`, with the TIA
-from its extracted layout as the benches see it, at one corner per supply (ss_cold for 1.62 V,
-tt for 1.8 V and ff_hot for 1.98 V), and writes each node's value as a .nodeset that picks
-its value by the deck's vdd. Select levels follow gain_db. Nodes that depend on test_en, and nodes named by extraction, are left out.
+stepping, which costs 20 to 30 s of CPU a run; with reset high it costs about 8 s. Started from
+a nearby solution, Newton converges in a few iterations. This script solves both DC points at
+18 dB with `signoff sim`, with the TIA from its extracted layout as the benches see it, at one
+corner per supply (ss_cold for 1.62 V, tt for 1.8 V and ff_hot for 1.98 V), and writes each
+node's value as a .nodeset that picks its value by the deck's vdd and reset_on. Select levels
+follow gain_db. Nodes that depend on test_en are left out, and so are the nodes inside leaf
+cells (resistor bodies, extracted devices, bleed chains, logic cells), because every .nodeset
+costs time in each Newton iteration that holds it and the block-level nets are enough.
 
 A guess only sets where Newton starts; the DC point is still solved to the simulator's
 tolerances. After a circuit change, run `make dcpoint` so that the guesses stay close.
@@ -25,6 +28,9 @@ BOARD = "xboard.xchip.xcore."
 
 # Pin-driven and test-mode nodes: sources set the first, test_en the second
 SKIP = re.compile(r"^(vdd|reset|tester|xboard\.(gain|test|want|reset|tester)|.*\.(test|test_b|test_far)$)")
+
+# Nodes inside leaf cells: resistor bodies, extracted devices, bleed chains and logic cells
+INTERNAL = re.compile(r"\.x\d|\.rb$|\.(xbf|xbl[abnp])\.|\.xctrl\.(?!gain_q_0$)|\.xrelease_\w+\.")
 
 # Select levels by gain code, as benches/board.spice drives them. A gain_db of 0 is the loop
 # bench's own setting, which runs the chain at 18 dB.
@@ -57,16 +63,23 @@ def read_dump(path: Path) -> dict[str, float]:
     return nodes
 
 
-def nodeset_lines(solutions: dict[str, dict[str, float]]) -> list[str]:
-    low, typical, high = (solutions[corner] for corner in CORNERS)
+def by_supply(solutions: dict[str, dict[str, float]], name: str) -> str:
+    low, typical, high = (solutions[corner][name] for corner in CORNERS)
+    return f"vdd < 1.71 ? {low:.6e} : vdd < 1.89 ? {typical:.6e} : {high:.6e}"
+
+
+def nodeset_lines(reset_low: dict[str, dict[str, float]],
+                  reset_high: dict[str, dict[str, float]]) -> list[str]:
     lines = []
-    for name in sorted(typical):
-        if SKIP.match(name) or name not in low or name not in high:
+    for name in sorted(reset_low["tt"]):
+        if SKIP.match(name) or INTERNAL.search(name):
+            continue
+        if any(name not in run for solutions in (reset_low, reset_high) for run in solutions.values()):
             continue
         if name in SELECT:
             value = SELECT[name]
         else:
-            value = f"vdd < 1.71 ? {low[name]:.6e} : vdd < 1.89 ? {typical[name]:.6e} : {high[name]:.6e}"
+            value = f"reset_on ? ({by_supply(reset_high, name)}) : ({by_supply(reset_low, name)})"
         lines.append(f".nodeset v({name})={{{value}}}")
     missing = set(SELECT) - {line.split("(")[1].split(")")[0] for line in lines}
     if missing:
@@ -86,12 +99,14 @@ def main(argv: list[str] | None = None) -> int:
                    "--corner", ",".join(CORNERS), "-j", "3", "--out", str(args.runs)]
         subprocess.run(command, cwd=ROOT, check=True)
 
-    solutions = {corner: read_dump(args.runs / "spec" / "dcpoint" / corner / "dcpoint.txt")
-                 for corner in CORNERS}
-    lines = nodeset_lines(solutions)
+    runs = args.runs / "spec" / "dcpoint"
+    reset_low = {corner: read_dump(runs / corner / "dcpoint_low.txt") for corner in CORNERS}
+    reset_high = {corner: read_dump(runs / corner / "dcpoint_high.txt") for corner in CORNERS}
+    lines = nodeset_lines(reset_low, reset_high)
     header = [
-        "* Starting guesses for DC points with reset low, written by benches/dcpoint.py; do not edit.",
+        "* Starting guesses for the chain's DC points, written by benches/dcpoint.py; do not edit.",
         "* Solved with the extracted TIA at " + ", ".join(f"{c} for {v} V" for c, v in CORNERS.items()) + ".",
+        "* A deck that includes it sets reset_on to the reset level of its DC point.",
     ]
     args.out.write_text("\n".join(header + lines) + "\n")
     print(f"dcpoint: {len(lines)} nodes written to {args.out}")

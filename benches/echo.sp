@@ -3,6 +3,7 @@
 .include benches/board.spice
 .include benches/bvd.spice
 .include benches/adc_load.spice
+.option klu
 .param gain_db=18
 .param echo_amp={0.25 / (20k * 2 * pow(2, gain_db / 6))}
 

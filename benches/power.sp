@@ -3,6 +3,7 @@
 .include benches/board.spice
 .include benches/bvd.spice
 .include benches/adc_load.spice
+.option klu
 .param gain_db=18
 
 vdd vdd 0 {vdd}

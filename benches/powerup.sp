@@ -3,6 +3,7 @@
 .include benches/board.spice
 .include benches/bvd.spice
 .include benches/adc_load.spice
+.option klu
 .param gain_db=18 ramp_us=1 reset_width=100n
 .param echo_amp={0.25 / (20k * 2 * pow(2, gain_db / 6))}
 
@@ -29,8 +30,7 @@ set wr_singlescale
 set wr_vecnames
 
 * ramp from every node at 0 V
-op
-let stop = v(run_length)
+let stop = @vlength[dc]
 save outp outn reset
 tran 1n $&stop 0 5n uic
 wrdata powerup_main.dat v(outp) v(outn) v(reset)
@@ -38,8 +38,7 @@ wrdata powerup_main.dat v(outp) v(outn) v(reset)
 * reference from the reset state
 alterparam reference=1
 reset
-op
-let stop = v(run_length)
+let stop = @vlength[dc]
 save outp outn reset
 tran 1n $&stop 0 2n
 wrdata powerup_reference.dat v(outp) v(outn) v(reset)

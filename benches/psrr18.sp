@@ -3,10 +3,10 @@
 .include benches/board.spice
 .include benches/bvd.spice
 .include benches/adc_load.spice
-.param gain_db=18
+.param gain_db=18 reset_on=0
 
 vdd vdd 0 dc {vdd} ac 1
-vreset reset 0 0
+vreset reset 0 {reset_on * vdd}
 vtester tester 0 0
 iecho 0 in 0
 xboard in tester outp outn reset vdd 0 board gain_db={gain_db} test_on=0

@@ -3,6 +3,7 @@
 .include benches/board.spice
 .include benches/bvd.spice
 .include benches/adc_load.spice
+.option klu
 .param gain_db=18
 
 vdd vdd 0 {vdd}
@@ -13,7 +14,7 @@ xboard in tester outp outn reset vdd 0 board gain_db={gain_db} test_on=0
 .control
 save reset xboard.xchip.xcore.pga_rst xboard.xchip.xcore.pga_rst_b xboard.xchip.xcore.tia_rst
 + xboard.xchip.xcore.tia_rst_b xboard.xchip.xcore.s2d_rst xboard.xchip.xcore.s2d_rst_b
-tran 0.02n 200n 0 0.05n
+tran 0.02n 200n 0 0.2n
 set wr_singlescale
 set wr_vecnames
 wrdata release.dat v(reset) v(xboard.xchip.xcore.pga_rst) v(xboard.xchip.xcore.pga_rst_b)

@@ -83,8 +83,9 @@ extracted TIA; it stays listed as a miss.
 
 Every DC point with reset low is unique on this design: the bleeds take no bias current into
 their terminals, so the PGA's and S2D's summing nodes have no DC path but the bleed channel.
-Those benches start their DC points from benches/dcpoint.spice, written by `make dcpoint`, which
-cuts each from 20 to 35 s of CPU to about 6 s with the same solution (doc/ci_cost.md).
+The benches that solve DC points by direct iteration start from benches/dcpoint.spice, written by
+`make dcpoint` for both reset levels, which cuts each from 8 to 35 s of CPU to a few seconds with
+the same solution (doc/ci_cost.md).
 
 The TIA core measures 565.2 x 124.8 um (70,480 um2) and adds 3.0 pF of wiring in its extracted
 netlist.
@@ -134,7 +135,7 @@ installed on the build machine, and numpy and pytest from PyPI, which the Makefi
 | `make typical` | the main job: builds the control logic and the TIA layout, then runs every bench once at the typical corner, all at once, printing every figure as each bench finishes |
 | `make check` | the tests: pytest on the measurement code, then `signoff run` whole on every configuration in signoff/ (jasecho.toml and tia.toml), then prints `signoff/pending` |
 | `make settle-mismatch` | settling over 100 mismatch samples at ss_cold and 18 dB, a longer sweep outside CI |
-| `make dcpoint` | writes benches/dcpoint.spice, the starting guesses of the DC points with reset low, from runs at ss_cold, tt and ff_hot; run it after a circuit change |
+| `make dcpoint` | writes benches/dcpoint.spice, the starting guesses of the DC points with reset low and high, from runs at ss_cold, tt and ff_hot; run it after a circuit change |
 | `make doc/tia_layout.png` | the layout picture, redrawn from build/layout/tia.gds |
 
 `.ci/run` installs the packages it uses and calls `make check`.

@@ -127,7 +127,83 @@ out, `signoff sim --samples 0 -j 1` at tt and ss_cold, 2026-12-20.
 | noise18 | 2 | 82.3 s | 29.6 s | none (in_rms_na 4.9007 and 4.4794) |
 | test1m | 6 | 221.8 s | 53.7 s | one by 1e-6 dB (ss_cold, 6 dB) |
 
-The loop bench still needs gmin stepping for its DC points with reset high, because the guesses
-are those of reset low, and noise18 at sf_cold still needs it for its own DC point although an
-`op` of the same deck converges directly. thd6 solves its first DC point with reset low but then runs a transient
-from reset high, so it does not include the guesses.
+## Guesses for both reset levels, KLU and the release step
+
+With reset high, a DC point of the chain also needed dynamic gmin stepping, about 1,100 Newton
+iterations and 8 s of CPU, and the loop bench solves eight of them a run. benches/dcpoint.py now
+solves the chain with reset low and with reset high, and each guess picks its value by vdd and by
+the deck's reset_on, so the loop bench switches its guesses with its reset level. The file also
+leaves out the nodes inside leaf cells (resistor bodies, extracted devices, bleed chains, logic
+cells). Every `.nodeset` adds to the cost of each Newton iteration that holds it (the matrix load
+took about 2 ms an iteration without guesses and 50 to 80 ms with them), and the block-level nets
+alone are enough. The list went from 294 nodes to 128. In the run below, every DC point of the
+benches that include it converged by direct iteration, except noise18 at sf_cold and 7 of the 200
+mismatch samples of ac18, which completed through gmin stepping.
+
+The transient benches use KLU in place of Sparse (`.option klu`), which took burst at tt from
+108.8 to 81.6 s of CPU and echo at tt and 18 dB from 35.7 to 30.8 s. With KLU, though, ngspice
+ignores the guesses: the DC point of echo took 1,090 iterations with them against 36 with Sparse.
+So the decks whose cost is mostly DC points (ac18, noise18, test1m, loops, psrr18, headroom, and
+thd6, which solves a DC point for each reset level) keep Sparse and the guesses, and the decks whose
+cost is mostly the transient (echo, settle, burst, overload, power, release, startup, powerup)
+take KLU and gmin stepping. powerup and startup start from every node at 0 V, so their `op` before
+the transient only fetched the run length, which `@vlength[dc]` now reads without a DC point.
+
+The start-up bench's step limit went from 20 to 50 ns, which took its runs with the 20 us ramp
+from 28.6 to 38.6 s of CPU to 22.9 to 31.5 s (five corners, with KLU, 2026-12-20, on the same run
+folders).
+startup_time moved by at most 0.03 us (ff_hot, 20 us ramp) and startup_current did not move in
+the printed digits. That change was made after the run in the table below.
+
+The release bench's step limit went from 0.05 to 0.2 ns: with KLU its CPU at tt fell from 71.5
+to 29.6 s, and the skews moved by under 0.005 ns. The switch skew is therefore given to 0.01 ns.
+
+The table compares the sign-off run of commit de2c6e1 (CI, 2026-12-20) with `signoff run
+--only spec` on the same circuits with these bench changes (2026-12-20, schematic blocks and the
+extracted TIA, every row, corner, gain and sample).
+
+| Row | Runs | Largest change | Where | Before | After | Resolution |
+|---|---|---|---|---|---|---|
+| bw_low18 | 5 | -2.2e-07 MHz | ss_hot | 0.00128508 | 0.00128486 | 0.0001 MHz |
+| bw_high18 | 5 | -0.0001 MHz | ss_hot | 41.3228 | 41.3227 | 0.1 MHz |
+| bw18_mismatch | 2 | +0 | ss_cold, mean of 100 samples | 1 | 1 | 0.01 |
+| noise18 | 5 | +0 nA | tt | 4.90072 | 4.90072 | 0.01 nA |
+| thd6 | 5 | +0.0008 dBc | ss_hot | -53.6941 | -53.6933 | 0.1 dBc |
+| power | 1 | +0 mW | tt | 3.90071 | 3.90071 | 0.01 mW |
+| test_gain | 15 | +4.1e-06 dB | ss_hot gain_db=18 | -0.0138695 | -0.0138654 | 0.01 dB |
+| settle | 15 | +0.004 ns | sf_cold gain_db=18 | 310.3 | 310.304 | 1 ns |
+| function_typical | 3 | -9e-08 dB | tt gain_db=12 | -0.00280805 | -0.00280814 | 0.01 dB |
+| function | 15 | -7e-06 dB | sf_cold gain_db=18 | 0.815056 | 0.815049 | 0.01 dB |
+| pm_tia | 5 | +0 deg | tt | 60.3884 | 60.3884 | 0.1 deg |
+| pm_fvf | 5 | +0.0002 deg | ss_hot | 67.3643 | 67.3645 | 0.1 deg |
+| pm_pga | 15 | +0.162 deg | tt gain_db=6 | 78.1756 | 78.3373 | 0.1 deg |
+| pm_s2d | 5 | -0.006 deg | sf_cold | 69.7816 | 69.7756 | 0.1 deg |
+| pm_cmfb | 5 | +0 deg | tt | 61.0721 | 61.0721 | 0.1 deg |
+| startup_current | 10 | +1e-05 mA | ss_cold ramp_us=1 | 1.54268 | 1.54269 | 0.01 mA |
+| startup_time | 10 | +0.02 us | ss_hot ramp_us=20 | 1.6 | 1.62 | 0.1 us |
+| baseline_shift | 5 | -0.0349 mV | tt | -2.83709 | -2.87202 | 0.1 mV |
+| gain18_mismatch | 200 | -0.012 kOhm | ss_cold sample 5 | 361.006 | 360.994 | 0.1 kOhm |
+| psrr18 | 5 | +0 dB | tt | -18.3758 | -18.3758 | 0.1 dB |
+| overload_baseline | 5 | +0.013 mV | sf_cold | -170.071 | -170.058 | 1 mV |
+| overload_gain | 5 | +6.95e-06 dB | sf_cold | -0.00371773 | -0.00371078 | 0.001 dB |
+| powerup_gain | 10 | -0.746 dB | sf_cold ramp_us=20 | -56.4926 | -57.2387 | 0.1 dB |
+| powerup_baseline | 10 | -0.025 mV | sf_cold ramp_us=1 | -242.082 | -242.107 | 0.1 mV |
+| release_gap | 5 | -0.0085 ns | tt | 32.8243 | 32.8158 | 0.1 ns |
+| switch_skew | 5 | -0.00454 ns | sf_cold | 0.115663 | 0.111126 | 0.01 ns |
+| headroom_tia | 15 | +0 mV | tt gain_db=6 | 72.1048 | 72.1048 | 0.1 mV |
+| headroom_pga | 15 | +0 mV | tt gain_db=6 | 64.719 | 64.719 | 0.1 mV |
+| headroom_s2d | 15 | +0 mV | tt gain_db=6 | 166.811 | 166.811 | 1 mV |
+
+Two rows moved by more than their resolution. pm_pga moved by up to 0.16 degrees (tt, 6 dB). The
+DC points of the loop bench with reset high agree to 25 uV with and without the guesses, but the
+AC response above 100 MHz differs by up to 1% between a DC point reached directly and one reached
+through gmin stepping, and the same 0.16 degrees appear in the runs with reset low when their
+guesses are taken out. The cause inside ngspice was not found, and the new figures come from DC
+points reached without gmin stepping. powerup_gain moved by 0.75 dB at sf_cold with the 20 us
+ramp, where the chain is dead after the reset pulse (-57 dB against a limit of -1 dB) and its
+state depends on the step. That row is open (signoff/pending), and its figure is not a measure of
+accuracy until the chain recovers.
+
+noise18 at sf_cold still needs gmin stepping for its DC point, although an `op` or an `ac` of the
+same deck converges directly in 86 iterations. A larger iteration limit for DC points (itl1 and
+itl2 at 300 and 200) did not change that.
