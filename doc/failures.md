@@ -139,6 +139,26 @@ the DC point with reset low at ff_hot, and the transient DC point that followed 
 45 kOhm mid-band, so bw_low18 failed there; 12 of 200 mismatch samples also solved low-gain
 states. The first OTA2 was put back, with the bias filter bypass below, and psrr18 stays open.
 
+## The reference P gate on a copy of the signal gate's network
+
+Attempt 3 keeps the first OTA2 and moves the reference P gate (xpr) off pbias_f onto its own node
+gate_r, which gets a copy of the signal gate's network: 3 pF to vss, the same pseudo-resistor pair
+from pbias and the same reset switches. pbias_f now drives xpnc only. Both P gates then take the
+same share of vdd through their Cgs, so the ripple reaches the pair as common mode. gate_r sits
+within 60 uV of pbias, and every DC point with reset low still converges directly. The PGA alone
+went from 4.1 V/V of supply to pga_out to 0.46 to 0.49 V/V, and psrr18 rose from -18.4 to -8.1 dB
+at tt (schematic PGA, drawn TIA). ac18, noise18, pm_pga, settle at 18 dB, test_gain and
+headroom_pga held at tt, and the first three also at ff_hot, so the change stays.
+
+The rest of the chain now limits the row. With each block's supply pin split in a copy of the
+psrr18 deck and the PGA's supply held quiet, the chain reads 9.5, 11.7 and -5.0 dB at 0.1, 1 and
+10 MHz at tt. The TIA puts 119 mV/V on tia_out at 10 MHz, because its pbias follows vdd only to
+0.956 there. The vcm_ref filter passes 13.5 mV/V of the divider's ripple at 100 kHz, and the
+control logic's levels on the TIA's switch gates put 9 mV/V on the TIA input. A copy of the
+summing node for xnr (12 Cu to vss) took the chain to 4.4, 6.5 and -4.6 dB at tt, but that node
+has no clean DC path (the bleed moved vcm_ref by -16 to -23 mV), so it was left out. The next
+step is in the TIA and the bias cell, and psrr18 stays open at -8.7 dB (sf_cold).
+
 ## Bleeds pumped charge under an overload
 
 With the first symmetric bleed, an input of five times full scale at 18 dB left the output
@@ -255,6 +275,24 @@ Cf 110 fF: 62.1 to 63.0 MHz at the slow corners, but pm_tia on the extracted lay
 degrees at ff_hot and 18 dB (51.6 on the schematic). The drawn wiring costs about 12 degrees of
 that margin, spread over many nodes, and no single net gives back more than 3 degrees. Cf stays
 130 fF, and the row stays open with 54.9 MHz as its best figure at ss_hot.
+
+Attempt 3 made OTA1 faster, so that a smaller Cf would keep its margin at ff_hot. The output stage
+ran on twice the current (xpout 800/1, xnout 72/0.5, about 0.48 mA at tt), Cc went from 0.8 to
+0.59 pF, Rz from 1.3 to 1.5 kOhm and Cf from 130 to 117 fF, and Rzr from 490 to 180 Ohm, because
+with the doubled xnout the reset loop's margin had fallen from 72.9 to 62.9 degrees at ff_hot. On
+the extracted layout tia_bw read 61.4, 62.5 and 61.9 MHz at ss_hot, ss_cold and sf_cold, and
+pm_tia 48.4 degrees at ff_hot. The other phase margins, ac18, noise18, test_gain and headroom_tia
+held, and power rose from 3.90 to 4.33 mW at tt. Settle at 18 dB failed, though: 576 ns at ff_hot
+and 405 ns at sf_cold against 400 ns (377 and 310 ns before). The TIA output drifts by the same
+0.12 mV after release in both designs, but the faster release transient leaves about 0.4 mV more
+slow drift on outp - outn through the PGA and the S2D, where the committed design had only 0.3 mV
+of room in the 2 mV window. Attempt 2's Cf of 110 fF alone reads 492 ns there, and attempt 3 with
+Cc back at 0.8 pF reads 382 ns but 55 MHz at ss_hot. Settle thus holds the TIA to about 100 MHz at
+ff_hot, while Rf and Cf spread its bandwidth by a factor of 1.8 between ss_hot and ff_hot, so the
+two rows conflict under the present release scheme. Cf stays 130 fF. Both rows can be met together
+only once the release transient reaches the PGA and the S2D more gently, or the TIA's bandwidth
+spreads less over the corners. With the wider fingers of the present layout the row reads 54.1 MHz
+at ss_hot.
 
 ## Long channel tracks on the first TIA layout
 
