@@ -8,9 +8,9 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 BENCHES := ac18 noise18 thd6 power test1m settle echo burst loops startup psrr18 overload powerup \
-	headroom release
+	headroom release model
 
-.PHONY: all typical check test signoff ctrl layout deps clean settle-mismatch dcpoint
+.PHONY: all typical check test signoff ctrl layout model deps clean settle-mismatch dcpoint
 
 all: ctrl
 
@@ -36,9 +36,15 @@ build/layout/tia.gds: layout/tia.tcl
 doc/tia_layout.png: build/layout/tia.gds layout/render.py
 	klayout -zz -r layout/render.py
 
+# Behavioural model, compiled for ngspice's OSDI interface
+model: build/model/jasecho.osdi
+build/model/jasecho.osdi: model/jasecho.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
 # Main job: every bench once at the typical corner, all at once, each figure printed as
 # its bench finishes. Mismatch samples are left out; they belong to the sign-off run.
-typical: deps ctrl layout
+typical: deps ctrl layout model
 	@mkdir -p build/typical
 	@$(MAKE) --no-print-directory --output-sync=line -j $(words $(BENCHES)) $(addprefix typical-,$(BENCHES))
 	@! grep -l "not measured" $(addprefix build/typical/,$(addsuffix .log,$(BENCHES))) \
@@ -60,7 +66,7 @@ test: deps ctrl
 
 # Every configuration in signoff/, the included limits files aside
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-signoff: deps ctrl layout
+signoff: deps ctrl layout model
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # Starting guesses for the DC points with reset low; rerun after a circuit change
