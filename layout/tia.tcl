@@ -84,29 +84,29 @@ lappend row_a [list mos xpsin $pfet 0.42 8 1 {ngate_in pseudo_gate nbias nbias}]
 lappend row_a [list mos xpscm $pfet 0.42 8 1 {ngate_cm pseudo_gate nbias nbias}]
 lappend row_a [list mos xsgip $pfet 1 0.35 1 {ngate_in tia_rst_b nbias vdd}]
 lappend row_a [list mos xsgcp $pfet 1 0.35 1 {ngate_cm tia_rst_b nbias vdd}]
-lappend row_a [list mos xsrfp $pfet 20 0.35 2 {in tia_rst_b tia_out vdd}]
-lappend row_a [list mos xstp $pfet 20 0.35 8 {test_far test_b test_in vdd}]
-lappend row_a [list mos xtail $pfet 22 0.5 9 {source_p pbias vdd vdd}]
+lappend row_a [list mos xsrfp $pfet 10 0.35 4 {in tia_rst_b tia_out vdd}]
+lappend row_a [list mos xstp $pfet 10 0.35 16 {test_far test_b test_in vdd}]
+lappend row_a [list mos xtail $pfet 11 0.5 18 {source_p pbias vdd vdd}]
 
 # P pair and P cascodes, ABBA with a dummy at each end
-set pattern {a b b a a b b a}
+set pattern {a b b a a b b a a b b a a b b a a b b a}
 set pair_a {pdrain_in in source_p source_p}
 set pair_b {pdrain_cm vcm_ref source_p source_p}
 set cascode_a {mirror pcas pdrain_in source_p}
 set cascode_b {first pcas pdrain_cm source_p}
 set dummy_p {source_p source_p source_p source_p}
 foreach group {pair cascode} {
-    lappend row_a [list mos x${group}_dummy_left $pfet 25 0.35 2 $dummy_p]
+    lappend row_a [list mos x${group}_dummy_left $pfet 10 0.35 2 $dummy_p]
     set index 0
     foreach side $pattern {
-        lappend row_a [list mos x${group}_${side}_[incr index] $pfet 25 0.35 2 [set ${group}_$side]]
+        lappend row_a [list mos x${group}_${side}_[incr index] $pfet 10 0.35 2 [set ${group}_$side]]
     }
-    lappend row_a [list mos x${group}_dummy_right $pfet 25 0.35 2 $dummy_p]
+    lappend row_a [list mos x${group}_dummy_right $pfet 10 0.35 2 $dummy_p]
 }
 
 # P output and reset compensation switch
-lappend row_a [list mos xpout $pfet 20 1 20 {ota_out pbias vdd vdd}]
-lappend row_a [list mos xscp $pfet 20 0.35 4 {switch_reset tia_rst_b ota_out vdd}]
+lappend row_a [list mos xpout $pfet 10 1 40 {ota_out pbias vdd vdd}]
+lappend row_a [list mos xscp $pfet 10 0.35 8 {switch_reset tia_rst_b ota_out vdd}]
 
 # N bias
 lappend row_b [list mos xib $nfet 4 2 1 {ib ib vss vss}]
@@ -140,30 +140,30 @@ foreach {feedback test} {
 lappend row_b [list res xrdummy_right $rpo 1.41 20.5 {vss vss vss}]
 
 # Srf, Stest and Cf
-lappend row_b [list mos xsrfn $nlvt 20 0.35 1 {in tia_rst tia_out vss}]
-lappend row_b [list mos xstn $nlvt 20 0.35 4 {test_far test test_in vss}]
+lappend row_b [list mos xsrfn $nlvt 10 0.35 2 {in tia_rst tia_out vss}]
+lappend row_b [list mos xstn $nlvt 10 0.35 8 {test_far test test_in vss}]
 lappend row_b [list cap xcf 8 8 {in tia_out}]
 
 # N pair and N cascodes
-set pattern {a b b a}
+set pattern {a b b a a b b a}
 set pair_a {ndrain_in ngate_in source_n vss}
 set pair_b {ndrain_cm ngate_cm source_n vss}
 set cascode_a {mirror ncas ndrain_in vss}
 set cascode_b {first ncas ndrain_cm vss}
 set dummy_n {vss vss vss vss}
 foreach group {pair cascode} {
-    lappend row_b [list mos xn${group}_dummy_left $nlvt 24 0.35 2 $dummy_n]
+    lappend row_b [list mos xn${group}_dummy_left $nlvt 12 0.35 2 $dummy_n]
     set index 0
     foreach side $pattern {
-        lappend row_b [list mos xn${group}_${side}_[incr index] $nlvt 24 0.35 2 [set ${group}_$side]]
+        lappend row_b [list mos xn${group}_${side}_[incr index] $nlvt 12 0.35 2 [set ${group}_$side]]
     }
-    lappend row_b [list mos xn${group}_dummy_right $nlvt 24 0.35 2 $dummy_n]
+    lappend row_b [list mos xn${group}_dummy_right $nlvt 12 0.35 2 $dummy_n]
 }
 
 # N tail, output and reset compensation
-lappend row_b [list mos xntail $nlvt 16 0.5 4 {source_n mirror vss vss}]
-lappend row_b [list mos xnout $nlvt 18 0.5 2 {ota_out first vss vss}]
-lappend row_b [list mos xscn $nlvt 20 0.35 2 {switch_reset tia_rst ota_out vss}]
+lappend row_b [list mos xntail $nlvt 8 0.5 8 {source_n mirror vss vss}]
+lappend row_b [list mos xnout $nlvt 6 0.5 6 {ota_out first vss vss}]
+lappend row_b [list mos xscn $nlvt 10 0.35 4 {switch_reset tia_rst ota_out vss}]
 lappend row_b [list res xrz $rpo 1.41 4.5 {comp ota_out vss}]
 lappend row_b [list res xrzr $rpo 1.41 0.93 {comp_reset switch_reset vss}]
 

@@ -49,9 +49,11 @@ def test_nodes_inside_leaf_cells_are_left_out():
     run = solutions({})
     for nodes in run.values():
         nodes.update({BOARD + "xtia.x6.x0.rb": 0.5, BOARD + "xpga.xbf.c3": 0.8, BOARD + "xctrl.net12": 1.8,
-                      BOARD + "xs2d.xota.tc1": 0.4, BOARD + "xpga.sum": 0.8})
+                      BOARD + "xs2d.xota.tc1": 0.4, BOARD + "xpga.sum": 0.8,
+                      BOARD + "xtia.net_144_4_n25_49": 0.81})
     text = "\n".join(dcpoint.nodeset_lines(run, run))
     assert "xtia.x6" not in text and "xbf." not in text and "xctrl.net12" not in text
+    assert "net_144" not in text
     assert "xs2d.xota.tc1" in text and "xpga.sum" in text and "xctrl.gain_q_0" in text
 
 

@@ -9,6 +9,9 @@ that sequences the reset switches. The receive chain follows A Front-End ASIC wi
 Transmit Switching and Receive Digitization for Forward-Looking Intravascular Ultrasound
 (CICC 2017), Section II.C.
 
+The datasheet, with pins, operating conditions, the characteristics over the corners and the
+main curves, is [doc/datasheet.md](doc/datasheet.md).
+
 ```
  test_in ──Stest──Rtest──┐            Rtest interleaved with Rf
                          │ ┌──Rf, Cf──┐
@@ -33,7 +36,8 @@ Transmit Switching and Receive Digitization for Forward-Looking Intravascular Ul
 | Extracted netlist | `signoff extract signoff/tia.toml tia` | build/extracted/tia.spice | TIA core; every chain row simulates it |
 | Logic | rtl/jasecho_ctrl.sv, rtl/synth.tcl | build/ctrl/jasecho_ctrl.spice | synthesised onto sky130_fd_sc_hd |
 | Layout picture | layout/render.py | doc/tia_layout.png | |
-| Behavioural model | | | not built yet (signoff/pending) |
+| Behavioural model | model/jasecho.va (Verilog-A), fitted by the model bench (`python3 -m model`) | build/model/jasecho.osdi (OpenVAF) | parameters per corner from the transistor runs |
+| Datasheet | doc/datasheet.md, curves by doc/datasheet.py | doc/datasheet/*.png | `make datasheet` |
 
 ## Results
 
@@ -137,6 +141,8 @@ installed on the build machine, and numpy and pytest from PyPI, which the Makefi
 | `make settle-mismatch` | settling over 100 mismatch samples at ss_cold and 18 dB, a longer sweep outside CI |
 | `make dcpoint` | writes benches/dcpoint.spice, the starting guesses of the DC points with reset low and high, from runs at ss_cold, tt and ff_hot; run it after a circuit change |
 | `make doc/tia_layout.png` | the layout picture, redrawn from build/layout/tia.gds |
+| `make model` | compiles model/jasecho.va with OpenVAF into build/model/ |
+| `make datasheet RUN="date, commit"` | reruns five benches at tt with both TIA views, redraws the curves in doc/datasheet/ and writes the characteristics table of doc/datasheet.md from the last `make check` |
 
 `.ci/run` installs the packages it uses and calls `make check`.
 
@@ -185,8 +191,9 @@ the slow samples is open (doc/failures.md).
 | rtl/ | the control logic, its Yosys script and the netlist writer |
 | benches/ | ngspice decks, the test board, the transducer, the ADC load, and two generators with their outputs (headroom replicas, DC-point guesses) |
 | measure/ | the Python measurements that the benches call |
+| model/ | the Verilog-A model, its fit and the decks of the model bench |
 | tests/ | pytest tests of the measurements and the netlists; tests/cases holds their own input files, tests/faults the planted faults |
 | signoff/ | the sign-off configurations (jasecho.toml, tia.toml), the locked limits and the open items |
 | sweeps/ | configurations that run outside CI: the longer sweeps and the DC points behind benches/dcpoint.spice |
-| doc/ | the design review table, the design failures, the run cost of the sign-off, the layout picture |
+| doc/ | the datasheet and its curves, the design review table, the design failures, the run cost of the sign-off, the layout picture |
 | .ci/ | the CI script |

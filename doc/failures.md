@@ -291,8 +291,20 @@ Cc back at 0.8 pF reads 382 ns but 55 MHz at ss_hot. Settle thus holds the TIA t
 ff_hot, while Rf and Cf spread its bandwidth by a factor of 1.8 between ss_hot and ff_hot, so the
 two rows conflict under the present release scheme. Cf stays 130 fF. Both rows can be met together
 only once the release transient reaches the PGA and the S2D more gently, or the TIA's bandwidth
-spreads less over the corners. With the wider fingers of the present layout the row reads 54.1 MHz
-at ss_hot.
+spreads less over the corners.
+
+## Wider fingers in the TIA's arrays broke settling
+
+Each finger of a drawn transistor is a device of its own in the extracted netlist, and the TIA's
+259 extracted devices made every chain run about 1.7 times as costly as with its schematic. The
+arrays were redrawn with fingers of 25 um (P) and 24 um (N) in place of 10 and 12 um, with half
+as many units, and the single devices with half as many fingers. That left 137 devices, DRC and
+LVS passed, the echo run at tt took a fifth less CPU, and pm_tia rose from 47.7 to 50.4 degrees
+at ff_hot. Settle at tt and 18 dB, though, read 1,608 ns against 286 ns: the differential output
+came out of reset 70 mV off and drifted another 10 mV over 2 us. With the arrays put back and
+the single devices left wide it read 387 ns, so most of the error comes from the arrays and the
+rest from the wider single devices. Which parasitic of the new arrays causes the offset was not
+looked into. The first drawing stays.
 
 ## Long channel tracks on the first TIA layout
 

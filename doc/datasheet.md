@@ -1,0 +1,71 @@
+# Jasecho receive front end
+
+Jasecho turns the echo current of one PZT element of a forward-looking intravascular ultrasound
+catheter into a differential voltage for a 10-bit SAR ADC. It runs from one 1.62 to 1.98 V supply
+on SKY130, passes 1 to 16 MHz, and offers transimpedances of 80, 160 and 320 kOhm (6, 12 and
+18 dB of PGA gain). A test path lets a tester drive the input through a resistor matched to the
+feedback resistor, so the gain can be checked on the wafer without a transducer.
+
+```
+ in (PZT) ── TIA (Rf 20 kOhm, Cf) ── FVF ── PGA 6/12/18 dB ── S2D with CMFB ──┬── outp ── ADC
+ test_in ── Stest ── Rtest ──┘                                                 └── outn ── ADC
+ bias cell: vcm_ref = 0.45 vdd, vocm = vdd/2, 10 uA per block
+ control: mode latches and reset sequencer (pga, tia, s2d released in turn)
+```
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| in | analog input | transducer element, biased at vcm_ref |
+| test_in | analog input | tester voltage through a 1 nF series capacitor |
+| outp, outn | analog output | to the ADC, common mode vdd/2, full scale 1 Vpp differential |
+| gain1, gain0 | digital input | 00 6 dB, 01 12 dB, 10 and 11 18 dB, taken while reset is high |
+| reset | digital input | high puts every amplifier in unity-gain feedback; its falling edge latches the mode pins and releases the PGA, the TIA and the S2D in turn |
+| test_en | digital input | taken while reset is high; high connects the test path |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply | 1.62 | 1.8 | 1.98 | V |
+| Temperature | 0 | 27 | 70 | C |
+| Transducer | | BVD, 10 MHz series resonance, 1 pF static | | |
+| Output load | | 100 Ohm and 1 pF to vss on each output | | |
+| Reset pulse | 100 | | | ns |
+
+## Reset and power-up
+
+Hold reset high while the supply ramps up, and release it at least 10 us after the supply has
+reached 90% (the start-up time below). The mode pins may change only while reset is high. After
+the falling edge the output settles to within 2 mV in at most 400 ns, and the chain is ready for
+echoes. A ramp with reset held low is not yet supported: one short reset pulse after such a ramp
+does not bring the chain into normal operation (the power-up rows in signoff/pending).
+
+## Electrical characteristics
+
+<!-- characteristics: written by doc/datasheet.py, do not edit by hand -->
+<!-- end of characteristics -->
+
+## Curves
+
+The curves are drawn by `make datasheet` from runs at tt, 18 dB unless noted, once with the TIA
+from its extracted layout (solid) and once from its schematic (dashed). Every other block is
+simulated from its schematic.
+
+| Curve | Bench |
+|---|---|
+| ![Transimpedance](datasheet/transimpedance.png) | transimpedance at 6, 12 and 18 dB (model bench's transistor runs) |
+| ![Input noise](datasheet/noise.png) | input-referred noise density (noise18) |
+| ![THD](datasheet/thd.png) | output spectrum at 6 dB, 1 Vpp at 10 MHz (thd6) |
+| ![Settling](datasheet/settle.png) | differential output after reset falls, 2 mV band shaded (settle) |
+| ![Supply rejection](datasheet/psrr.png) | vdd to differential output, reset low (psrr18) |
+
+## Layout
+
+![TIA core](tia_layout.png)
+
+The TIA core is drawn by layout/tia.tcl from the kit's device generators. The P and N input pairs
+and their cascodes are interdigitated ABBA with dummies at both ends, and Rf and Rtest are equal
+res_high_po segments interleaved ABAB between two dummies.
