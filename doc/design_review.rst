@@ -302,7 +302,10 @@ that those rows do not show. Each case below has a run or row that fails if it c
        loop bench runs only the loops that each run's rows judge, and the crossings are read by
        a local cubic. The benches with reset low start their DC points from generated guesses
        (benches/dcpoint.spice), which takes each from 20 to 35 s of CPU to about 6 s with the
-       same node voltages. doc/ci_cost.md shows every figure before and after.
+       same node voltages. The guesses now cover both reset levels, the transient benches use
+       KLU, and the release and start-up benches take coarser steps. doc/ci_cost.md shows every
+       figure before and after. Wider fingers in the TIA, which halved its extracted devices,
+       broke settling and were taken back. The aim of 60 CPU-minutes is not met.
      - the CPU time that .ci/run prints, recorded in the README
    * - RV-8
      - minor

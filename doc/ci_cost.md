@@ -207,3 +207,11 @@ accuracy until the chain recovers.
 noise18 at sf_cold still needs gmin stepping for its DC point, although an `op` or an `ac` of the
 same deck converges directly in 86 iterations. A larger iteration limit for DC points (itl1 and
 itl2 at 300 and 200) did not change that.
+
+## The extracted TIA
+
+Each finger of a drawn transistor is a device of its own in the extracted netlist, so the TIA
+brings 259 devices into every chain run against 43 in its schematic. The echo bench at tt and
+18 dB spent 16.0 s in analysis with the schematic TIA and 29.0 s with the extracted one, over
+1,071 and 1,077 time points. A drawing with wider fingers and half as many devices took a fifth off that
+run but broke settling (doc/failures.md), so the first drawing stays and this cost remains.
