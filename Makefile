@@ -8,7 +8,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 BENCHES := ac18 noise18 thd6 power test1m settle echo burst loops startup psrr18 overload powerup \
-	headroom release model
+	headroom release model logic flow
 
 .PHONY: all typical check test signoff ctrl layout model deps clean settle-mismatch dcpoint datasheet
 
@@ -55,7 +55,7 @@ typical-%:
 	@signoff sim signoff/jasecho.toml $* --corner tt --samples 0 -j 4 --out build/typical/$* \
 	  > build/typical/$*.log 2>&1 || true
 	@for run in build/typical/$*/spec/$*/*/; do \
-	  figures=$$(cat $$run/post.log 2>/dev/null | grep -E "^[a-z0-9_]+ = " | tr '\n' ' '); \
+	  figures=$$(cat $$run/post.log $$run/command.log 2>/dev/null | grep -E "^[a-z0-9_]+ = " | tr '\n' ' '); \
 	  gates=$$(grep -hE "^gate_[a-z0-9]+ = " $$run/run.log 2>/dev/null | tr '\n' ' '); \
 	  echo "$*: $$(basename $$run): $$gates$$figures"; \
 	done

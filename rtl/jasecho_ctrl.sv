@@ -76,7 +76,7 @@ module jasecho_delay #(
   assign tap[0] = a;
 
   for (genvar i = 0; i < Cells; i++) begin : g_cell
-    (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 cell (.A(tap[i]), .X(tap[i+1]));
+    (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 stage (.A(tap[i]), .X(tap[i+1]));
   end
 
   assign x = tap[Cells];
