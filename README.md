@@ -97,11 +97,41 @@ netlist.
 The rows that are not met yet are listed in `signoff/pending`, which CI prints, each with its
 best figure, and the attempts behind them are in doc/failures.md. They are the supply rejection
 (psrr18), the baseline after an overload, the power-up with reset held low, OTA2's headroom at
-1.62 V, the TIA's own bandwidth at the slow corners, and the model, the logic bench and the
-flow, which are not built yet. The overload baseline is worse with the new bleed than with the
-first one (-665 mV against -59 mV at ff_hot), which traded it for a unique DC point.
+1.62 V and the TIA's own bandwidth at the slow corners. The overload baseline is worse with the
+new bleed than with the first one (-665 mV against -59 mV at ff_hot), which traded it for a
+unique DC point.
 
 ![TIA core](doc/tia_layout.png)
+
+## Behavioural model
+
+model/jasecho.va describes the chain by its equations: a transimpedance for each gain code, one
+lower and one upper pole, tanh clipping at the output swing, the test path through Rtest, the
+output common mode, and a white input noise current. It has the chip's pins, and the mode latches
+are open while reset is high. The model bench (`python3 -m model`) fits it at the corner that
+signoff gives. It runs the chain's transistors at 6, 12 and 18 dB (passband, output common mode and
+test path), a .noise at 18 dB and a transient at five times full scale, writes the parameters,
+then runs the model in ngspice and compares. The model's upper -3 dB point is the transistors'
+within 1% at every corner, because it is fitted there; model_band18, a row of the project's own,
+holds the model's band to 16 MHz so that a slip in a circuit that narrows the chain fails on the
+model bench too (the planted s2d_compensation_tenfold).
+
+## Control logic
+
+The control logic has two benches of its own. The logic bench (`benches/logic.sh`) simulates
+rtl/jasecho_ctrl.sv in Icarus with the kit cells' functional models against a self-checking
+testbench (rtl/tb/jasecho_ctrl_tb.sv). The testbench models the two release delays at 24 and
+49 ns, their values at ff_hot and sf_cold. It checks that the mode latches follow the pins while
+reset is high and ignore them once it has fallen, the Cf bank selects at every gain code, both
+levels of every switch drive, and the order PGA, TIA, S2D at release. Its reset test starts with
+every net unknown and counts the outputs still unknown after one reset. The flow bench
+(`benches/flow.sh`) runs the stock OpenROAD-flow-scripts on the logic for sky130hd with
+rtl/flow/config.mk, then reads the routed layout's slack and routing violations. It times
+ss_100C_1v60 and ff_n40C_1v95 with a 5% derate against rtl/flow/jasecho_ctrl.sdc, where the reset
+pin stands for a clock of 1 us with 100 ns high. Every switch must close within 2 ns of reset
+rising, and the PGA must open 1 to 10 ns after it falls. The hand-sized drivers and the lead chain
+are kept as drawn, and no clock tree is built, so reset reaches every driver on one net. The
+planted fault ctrl_sel6_from_gain0 decodes the 6 dB select from gain0 alone.
 
 ## Pins
 
@@ -130,7 +160,8 @@ signal.
 
 `signoff` is a tool the project needs: it runs the benches at every corner and holds each figure
 to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. The project
-also uses ngspice, Yosys, Magic, netgen, KLayout and the sky130A kit under `$PDK_ROOT`, as
+also uses ngspice, OpenVAF, Yosys, Icarus Verilog, OpenROAD-flow-scripts in `$FLOW_HOME`, Magic,
+netgen, KLayout and the sky130A kit under `$PDK_ROOT`, as
 installed on the build machine, and numpy and pytest from PyPI, which the Makefile installs into
 `build/venv`.
 
@@ -188,7 +219,7 @@ the slow samples is open (doc/failures.md).
 |---|---|
 | circuits/ | one block a file, and the top level `jasecho.spice` |
 | layout/ | the Magic script of the TIA core and the script that draws its picture |
-| rtl/ | the control logic, its Yosys script and the netlist writer |
+| rtl/ | the control logic, its Yosys script and the netlist writer, its testbench (rtl/tb/) and its flow set-up and SDC (rtl/flow/) |
 | benches/ | ngspice decks, the test board, the transducer, the ADC load, and two generators with their outputs (headroom replicas, DC-point guesses) |
 | measure/ | the Python measurements that the benches call |
 | model/ | the Verilog-A model, its fit and the decks of the model bench |
