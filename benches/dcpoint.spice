@@ -10,8 +10,8 @@
 .nodeset v(xboard.xchip.cm_o)={reset_on ? (vdd < 1.71 ? 4.928679e-01 : vdd < 1.89 ? 7.160608e-01 : 9.563017e-01) : (vdd < 1.71 ? 4.928659e-01 : vdd < 1.89 ? 7.160618e-01 : 9.563047e-01)}
 .nodeset v(xboard.xchip.fvf_i)={reset_on ? (vdd < 1.71 ? 5.226833e-01 : vdd < 1.89 ? 5.026190e-01 : 4.773575e-01) : (vdd < 1.71 ? 5.226820e-01 : vdd < 1.89 ? 5.026180e-01 : 4.773569e-01)}
 .nodeset v(xboard.xchip.fvf_o)={reset_on ? (vdd < 1.71 ? 5.226833e-01 : vdd < 1.89 ? 5.026190e-01 : 4.773575e-01) : (vdd < 1.71 ? 5.226820e-01 : vdd < 1.89 ? 5.026180e-01 : 4.773569e-01)}
-.nodeset v(xboard.xchip.pga_i)={reset_on ? (vdd < 1.71 ? 7.290083e-01 : vdd < 1.89 ? 8.099388e-01 : 8.908074e-01) : (vdd < 1.71 ? 7.289023e-01 : vdd < 1.89 ? 8.098581e-01 : 8.907015e-01)}
-.nodeset v(xboard.xchip.pga_o)={reset_on ? (vdd < 1.71 ? 7.290083e-01 : vdd < 1.89 ? 8.099388e-01 : 8.908074e-01) : (vdd < 1.71 ? 7.289023e-01 : vdd < 1.89 ? 8.098581e-01 : 8.907015e-01)}
+.nodeset v(xboard.xchip.pga_i)={reset_on ? (vdd < 1.71 ? 7.290083e-01 : vdd < 1.89 ? 8.099388e-01 : 8.908074e-01) : (vdd < 1.71 ? 7.289178e-01 : vdd < 1.89 ? 8.098850e-01 : 8.907360e-01)}
+.nodeset v(xboard.xchip.pga_o)={reset_on ? (vdd < 1.71 ? 7.290083e-01 : vdd < 1.89 ? 8.099388e-01 : 8.908074e-01) : (vdd < 1.71 ? 7.289178e-01 : vdd < 1.89 ? 8.098850e-01 : 8.907360e-01)}
 .nodeset v(xboard.xchip.s2d_n)={reset_on ? (vdd < 1.71 ? 8.193689e-01 : vdd < 1.89 ? 9.024045e-01 : 9.811803e-01) : (vdd < 1.71 ? 8.193776e-01 : vdd < 1.89 ? 9.024001e-01 : 9.811669e-01)}
 .nodeset v(xboard.xchip.s2d_p)={reset_on ? (vdd < 1.71 ? 8.193689e-01 : vdd < 1.89 ? 9.024045e-01 : 9.811803e-01) : (vdd < 1.71 ? 8.193776e-01 : vdd < 1.89 ? 9.024001e-01 : 9.811669e-01)}
 .nodeset v(xboard.xchip.tia_i)={reset_on ? (vdd < 1.71 ? 7.290682e-01 : vdd < 1.89 ? 8.099666e-01 : 8.909122e-01) : (vdd < 1.71 ? 7.290778e-01 : vdd < 1.89 ? 8.099763e-01 : 8.909135e-01)}
@@ -22,7 +22,7 @@
 .nodeset v(xboard.xchip.xcore.ib_s2d)={reset_on ? (vdd < 1.71 ? 6.698027e-01 : vdd < 1.89 ? 6.528160e-01 : 6.368025e-01) : (vdd < 1.71 ? 6.698027e-01 : vdd < 1.89 ? 6.528160e-01 : 6.368025e-01)}
 .nodeset v(xboard.xchip.xcore.ib_tia)={reset_on ? (vdd < 1.71 ? 7.533481e-01 : vdd < 1.89 ? 7.494253e-01 : 7.575444e-01) : (vdd < 1.71 ? 7.533481e-01 : vdd < 1.89 ? 7.494253e-01 : 7.575444e-01)}
 .nodeset v(xboard.xchip.xcore.pga_rst)={reset_on ? (vdd < 1.71 ? 1.620000e+00 : vdd < 1.89 ? 1.800000e+00 : 1.980000e+00) : (vdd < 1.71 ? 3.271326e-09 : vdd < 1.89 ? 4.672139e-09 : 3.588155e-08)}
-.nodeset v(xboard.xchip.xcore.pga_rst_b)={reset_on ? (vdd < 1.71 ? 1.635663e-09 : vdd < 1.89 ? 2.335761e-09 : 5.399832e-09) : (vdd < 1.71 ? 1.620000e+00 : vdd < 1.89 ? 1.800000e+00 : 1.980000e+00)}
+.nodeset v(xboard.xchip.xcore.pga_rst_b)={reset_on ? (vdd < 1.71 ? 1.635663e-09 : vdd < 1.89 ? 2.335761e-09 : 5.399833e-09) : (vdd < 1.71 ? 1.620000e+00 : vdd < 1.89 ? 1.800000e+00 : 1.980000e+00)}
 .nodeset v(xboard.xchip.xcore.s2d_late)={reset_on ? (vdd < 1.71 ? 1.620000e+00 : vdd < 1.89 ? 1.800000e+00 : 1.980000e+00) : (vdd < 1.71 ? 3.747659e-09 : vdd < 1.89 ? 3.927385e-07 : 4.228370e-05)}
 .nodeset v(xboard.xchip.xcore.s2d_rst)={reset_on ? (vdd < 1.71 ? 1.620000e+00 : vdd < 1.89 ? 1.800000e+00 : 1.980000e+00) : (vdd < 1.71 ? 3.271326e-09 : vdd < 1.89 ? 4.672139e-09 : 3.588155e-08)}
 .nodeset v(xboard.xchip.xcore.s2d_rst_b)={reset_on ? (vdd < 1.71 ? 1.635663e-09 : vdd < 1.89 ? 2.335761e-09 : 5.399832e-09) : (vdd < 1.71 ? 1.620000e+00 : vdd < 1.89 ? 1.800000e+00 : 1.980000e+00)}
@@ -32,10 +32,10 @@
 .nodeset v(xboard.xchip.xcore.sel6_b)={(gain_db > 0) && (gain_db < 9) ? 0 : vdd}
 .nodeset v(xboard.xchip.xcore.tia_late)={reset_on ? (vdd < 1.71 ? 1.620000e+00 : vdd < 1.89 ? 1.800000e+00 : 1.980000e+00) : (vdd < 1.71 ? 3.747659e-09 : vdd < 1.89 ? 3.927385e-07 : 4.228370e-05)}
 .nodeset v(xboard.xchip.xcore.tia_rst)={reset_on ? (vdd < 1.71 ? 1.620000e+00 : vdd < 1.89 ? 1.800000e+00 : 1.980000e+00) : (vdd < 1.71 ? 3.271326e-09 : vdd < 1.89 ? 4.672139e-09 : 3.588148e-08)}
-.nodeset v(xboard.xchip.xcore.tia_rst_b)={reset_on ? (vdd < 1.71 ? 1.635663e-09 : vdd < 1.89 ? 2.335761e-09 : 5.399833e-09) : (vdd < 1.71 ? 1.620000e+00 : vdd < 1.89 ? 1.800000e+00 : 1.980000e+00)}
+.nodeset v(xboard.xchip.xcore.tia_rst_b)={reset_on ? (vdd < 1.71 ? 1.635663e-09 : vdd < 1.89 ? 2.335760e-09 : 5.399832e-09) : (vdd < 1.71 ? 1.620000e+00 : vdd < 1.89 ? 1.800000e+00 : 1.980000e+00)}
 .nodeset v(xboard.xchip.xcore.vbln)={reset_on ? (vdd < 1.71 ? 7.630609e-01 : vdd < 1.89 ? 7.492219e-01 : 7.423983e-01) : (vdd < 1.71 ? 7.630609e-01 : vdd < 1.89 ? 7.492219e-01 : 7.423983e-01)}
 .nodeset v(xboard.xchip.xcore.vblp)={reset_on ? (vdd < 1.71 ? 3.511137e-01 : vdd < 1.89 ? 5.070436e-01 : 6.481420e-01) : (vdd < 1.71 ? 3.511137e-01 : vdd < 1.89 ? 5.070436e-01 : 6.481420e-01)}
-.nodeset v(xboard.xchip.xcore.vcm_ref)={reset_on ? (vdd < 1.71 ? 7.290000e-01 : vdd < 1.89 ? 8.100000e-01 : 8.910000e-01) : (vdd < 1.71 ? 7.290098e-01 : vdd < 1.89 ? 8.100100e-01 : 8.910014e-01)}
+.nodeset v(xboard.xchip.xcore.vcm_ref)={reset_on ? (vdd < 1.71 ? 7.290000e-01 : vdd < 1.89 ? 8.100000e-01 : 8.910000e-01) : (vdd < 1.71 ? 7.290098e-01 : vdd < 1.89 ? 8.100100e-01 : 8.910015e-01)}
 .nodeset v(xboard.xchip.xcore.vocm)={reset_on ? (vdd < 1.71 ? 8.100000e-01 : vdd < 1.89 ? 9.000000e-01 : 9.900000e-01) : (vdd < 1.71 ? 8.100000e-01 : vdd < 1.89 ? 9.000000e-01 : 9.900000e-01)}
 .nodeset v(xboard.xchip.xcore.xbias.nb)={reset_on ? (vdd < 1.71 ? 7.323362e-01 : vdd < 1.89 ? 7.253027e-01 : 7.276877e-01) : (vdd < 1.71 ? 7.323362e-01 : vdd < 1.89 ? 7.253027e-01 : 7.276877e-01)}
 .nodeset v(xboard.xchip.xcore.xbias.ns)={reset_on ? (vdd < 1.71 ? 6.599535e-02 : vdd < 1.89 ? 7.683880e-02 : 9.549652e-02) : (vdd < 1.71 ? 6.599535e-02 : vdd < 1.89 ? 7.683880e-02 : 9.549652e-02)}
@@ -66,26 +66,24 @@
 .nodeset v(xboard.xchip.xcore.xfvf.pbf)={reset_on ? (vdd < 1.71 ? 9.736473e-01 : vdd < 1.89 ? 1.265086e+00 : 1.571318e+00) : (vdd < 1.71 ? 9.736483e-01 : vdd < 1.89 ? 1.265087e+00 : 1.571319e+00)}
 .nodeset v(xboard.xchip.xcore.xfvf.x)={reset_on ? (vdd < 1.71 ? 1.037940e+00 : vdd < 1.89 ? 9.493941e-01 : 8.210808e-01) : (vdd < 1.71 ? 1.037949e+00 : vdd < 1.89 ? 9.494033e-01 : 8.210821e-01)}
 .nodeset v(xboard.xchip.xcore.xfvf.z)={reset_on ? (vdd < 1.71 ? 5.824754e-01 : vdd < 1.89 ? 5.533358e-01 : 5.233641e-01) : (vdd < 1.71 ? 5.824747e-01 : vdd < 1.89 ? 5.533352e-01 : 5.233636e-01)}
-.nodeset v(xboard.xchip.xcore.xpga.drain_r)={reset_on ? (vdd < 1.71 ? 2.485925e-01 : vdd < 1.89 ? 3.576600e-01 : 4.811477e-01) : (vdd < 1.71 ? 2.485728e-01 : vdd < 1.89 ? 3.576187e-01 : 4.810844e-01)}
-.nodeset v(xboard.xchip.xcore.xpga.drain_s)={reset_on ? (vdd < 1.71 ? 2.484700e-01 : vdd < 1.89 ? 3.585857e-01 : 4.844582e-01) : (vdd < 1.71 ? 2.484491e-01 : vdd < 1.89 ? 3.585431e-01 : 4.843917e-01)}
-.nodeset v(xboard.xchip.xcore.xpga.gate_p)={reset_on ? (vdd < 1.71 ? 5.381332e-01 : vdd < 1.89 ? 7.679966e-01 : 1.017184e+00) : (vdd < 1.71 ? 5.381113e-01 : vdd < 1.89 ? 7.679573e-01 : 1.017132e+00)}
-.nodeset v(xboard.xchip.xcore.xpga.gate_r)={reset_on ? (vdd < 1.71 ? 5.381332e-01 : vdd < 1.89 ? 7.679966e-01 : 1.017184e+00) : (vdd < 1.71 ? 5.381113e-01 : vdd < 1.89 ? 7.679573e-01 : 1.017132e+00)}
+.nodeset v(xboard.xchip.xcore.xpga.drain_r)={reset_on ? (vdd < 1.71 ? 2.485926e-01 : vdd < 1.89 ? 3.576600e-01 : 4.811477e-01) : (vdd < 1.71 ? 2.486009e-01 : vdd < 1.89 ? 3.576686e-01 : 4.811496e-01)}
+.nodeset v(xboard.xchip.xcore.xpga.drain_s)={reset_on ? (vdd < 1.71 ? 2.484700e-01 : vdd < 1.89 ? 3.585857e-01 : 4.844582e-01) : (vdd < 1.71 ? 2.484622e-01 : vdd < 1.89 ? 3.585660e-01 : 4.844213e-01)}
+.nodeset v(xboard.xchip.xcore.xpga.gate_p)={reset_on ? (vdd < 1.71 ? 5.381333e-01 : vdd < 1.89 ? 7.679966e-01 : 1.017184e+00) : (vdd < 1.71 ? 5.381113e-01 : vdd < 1.89 ? 7.679573e-01 : 1.017132e+00)}
 .nodeset v(xboard.xchip.xcore.xpga.ibf)={reset_on ? (vdd < 1.71 ? 7.827753e-01 : vdd < 1.89 ? 7.781455e-01 : 7.866411e-01) : (vdd < 1.71 ? 7.827753e-01 : vdd < 1.89 ? 7.781455e-01 : 7.866411e-01)}
-.nodeset v(xboard.xchip.xcore.xpga.ncas)={reset_on ? (vdd < 1.71 ? 1.014856e+00 : vdd < 1.89 ? 1.132725e+00 : 1.272590e+00) : (vdd < 1.71 ? 1.014850e+00 : vdd < 1.89 ? 1.132708e+00 : 1.272557e+00)}
+.nodeset v(xboard.xchip.xcore.xpga.ncas)={reset_on ? (vdd < 1.71 ? 1.014856e+00 : vdd < 1.89 ? 1.132725e+00 : 1.272590e+00) : (vdd < 1.71 ? 1.014866e+00 : vdd < 1.89 ? 1.132735e+00 : 1.272591e+00)}
 .nodeset v(xboard.xchip.xcore.xpga.pbias)={reset_on ? (vdd < 1.71 ? 5.381333e-01 : vdd < 1.89 ? 7.679966e-01 : 1.017184e+00) : (vdd < 1.71 ? 5.381333e-01 : vdd < 1.89 ? 7.679966e-01 : 1.017184e+00)}
 .nodeset v(xboard.xchip.xcore.xpga.pbias_f)={reset_on ? (vdd < 1.71 ? 5.381333e-01 : vdd < 1.89 ? 7.679966e-01 : 1.017184e+00) : (vdd < 1.71 ? 5.381333e-01 : vdd < 1.89 ? 7.679966e-01 : 1.017184e+00)}
 .nodeset v(xboard.xchip.xcore.xpga.pbias_top)={reset_on ? (vdd < 1.71 ? 1.404129e+00 : vdd < 1.89 ? 1.534547e+00 : 1.640495e+00) : (vdd < 1.71 ? 1.404129e+00 : vdd < 1.89 ? 1.534547e+00 : 1.640495e+00)}
 .nodeset v(xboard.xchip.xcore.xpga.pcas)={reset_on ? (vdd < 1.71 ? 1.950922e-01 : vdd < 1.89 ? 3.450107e-01 : 4.733800e-01) : (vdd < 1.71 ? 1.950922e-01 : vdd < 1.89 ? 3.450107e-01 : 4.733800e-01)}
-.nodeset v(xboard.xchip.xcore.xpga.plate12)={reset_on ? (vdd < 1.71 ? 7.290000e-01 : vdd < 1.89 ? 8.100000e-01 : 8.910000e-01) : (vdd < 1.71 ? 7.290099e-01 : vdd < 1.89 ? 8.100100e-01 : 8.910014e-01)}
+.nodeset v(xboard.xchip.xcore.xpga.plate12)={reset_on ? (vdd < 1.71 ? 7.290000e-01 : vdd < 1.89 ? 8.100000e-01 : 8.910000e-01) : (vdd < 1.71 ? 7.290099e-01 : vdd < 1.89 ? 8.100100e-01 : 8.910015e-01)}
 .nodeset v(xboard.xchip.xcore.xpga.plate6)={reset_on ? (vdd < 1.71 ? 7.290000e-01 : vdd < 1.89 ? 8.100000e-01 : 8.910000e-01) : (vdd < 1.71 ? 7.290099e-01 : vdd < 1.89 ? 8.100100e-01 : 8.910014e-01)}
 .nodeset v(xboard.xchip.xcore.xpga.pseudo)={reset_on ? (vdd < 1.71 ? 1.152203e+00 : vdd < 1.89 ? 1.387034e+00 : 1.632016e+00) : (vdd < 1.71 ? 1.152203e+00 : vdd < 1.89 ? 1.387034e+00 : 1.632016e+00)}
-.nodeset v(xboard.xchip.xcore.xpga.ref)={reset_on ? (vdd < 1.71 ? 7.427813e-01 : vdd < 1.89 ? 7.288469e-01 : 7.231247e-01) : (vdd < 1.71 ? 7.428031e-01 : vdd < 1.89 ? 7.288843e-01 : 7.231751e-01)}
-.nodeset v(xboard.xchip.xcore.xpga.rp_mid)={reset_on ? (vdd < 1.71 ? 5.381221e-01 : vdd < 1.89 ? 7.679847e-01 : 1.017171e+00) : (vdd < 1.71 ? 5.381111e-01 : vdd < 1.89 ? 7.679651e-01 : 1.017145e+00)}
-.nodeset v(xboard.xchip.xcore.xpga.rr_mid)={reset_on ? (vdd < 1.71 ? 5.381221e-01 : vdd < 1.89 ? 7.679847e-01 : 1.017171e+00) : (vdd < 1.71 ? 5.381111e-01 : vdd < 1.89 ? 7.679651e-01 : 1.017145e+00)}
-.nodeset v(xboard.xchip.xcore.xpga.source)={reset_on ? (vdd < 1.71 ? 1.260023e-01 : vdd < 1.89 ? 2.212251e-01 : 3.184768e-01) : (vdd < 1.71 ? 1.259975e-01 : vdd < 1.89 ? 2.212105e-01 : 3.184481e-01)}
-.nodeset v(xboard.xchip.xcore.xpga.sum)={reset_on ? (vdd < 1.71 ? 7.290083e-01 : vdd < 1.89 ? 8.099388e-01 : 8.908074e-01) : (vdd < 1.71 ? 7.290182e-01 : vdd < 1.89 ? 8.099488e-01 : 8.908089e-01)}
-.nodeset v(xboard.xchip.xcore.xpga.top_r)={reset_on ? (vdd < 1.71 ? 1.415518e+00 : vdd < 1.89 ? 1.544009e+00 : 1.647525e+00) : (vdd < 1.71 ? 1.415540e+00 : vdd < 1.89 ? 1.544050e+00 : 1.647581e+00)}
-.nodeset v(xboard.xchip.xcore.xpga.top_s)={reset_on ? (vdd < 1.71 ? 1.415418e+00 : vdd < 1.89 ? 1.544612e+00 : 1.648864e+00) : (vdd < 1.71 ? 1.415439e+00 : vdd < 1.89 ? 1.544652e+00 : 1.648919e+00)}
+.nodeset v(xboard.xchip.xcore.xpga.ref)={reset_on ? (vdd < 1.71 ? 7.427813e-01 : vdd < 1.89 ? 7.288469e-01 : 7.231247e-01) : (vdd < 1.71 ? 7.427910e-01 : vdd < 1.89 ? 7.288650e-01 : 7.231494e-01)}
+.nodeset v(xboard.xchip.xcore.xpga.rp_mid)={reset_on ? (vdd < 1.71 ? 5.381221e-01 : vdd < 1.89 ? 7.679848e-01 : 1.017171e+00) : (vdd < 1.71 ? 5.381111e-01 : vdd < 1.89 ? 7.679651e-01 : 1.017145e+00)}
+.nodeset v(xboard.xchip.xcore.xpga.source)={reset_on ? (vdd < 1.71 ? 1.260023e-01 : vdd < 1.89 ? 2.212251e-01 : 3.184768e-01) : (vdd < 1.71 ? 1.260107e-01 : vdd < 1.89 ? 2.212337e-01 : 3.184781e-01)}
+.nodeset v(xboard.xchip.xcore.xpga.sum)={reset_on ? (vdd < 1.71 ? 7.290083e-01 : vdd < 1.89 ? 8.099388e-01 : 8.908074e-01) : (vdd < 1.71 ? 7.290337e-01 : vdd < 1.89 ? 8.099757e-01 : 8.908434e-01)}
+.nodeset v(xboard.xchip.xcore.xpga.top_r)={reset_on ? (vdd < 1.71 ? 1.415518e+00 : vdd < 1.89 ? 1.544008e+00 : 1.647525e+00) : (vdd < 1.71 ? 1.415518e+00 : vdd < 1.89 ? 1.544009e+00 : 1.647525e+00)}
+.nodeset v(xboard.xchip.xcore.xpga.top_s)={reset_on ? (vdd < 1.71 ? 1.415418e+00 : vdd < 1.89 ? 1.544612e+00 : 1.648864e+00) : (vdd < 1.71 ? 1.415439e+00 : vdd < 1.89 ? 1.544653e+00 : 1.648919e+00)}
 .nodeset v(xboard.xchip.xcore.xs2d.cms)={reset_on ? (vdd < 1.71 ? 8.193689e-01 : vdd < 1.89 ? 9.024045e-01 : 9.811803e-01) : (vdd < 1.71 ? 8.193776e-01 : vdd < 1.89 ? 9.024001e-01 : 9.811669e-01)}
 .nodeset v(xboard.xchip.xcore.xs2d.sa)={reset_on ? (vdd < 1.71 ? 8.193689e-01 : vdd < 1.89 ? 9.024045e-01 : 9.811803e-01) : (vdd < 1.71 ? 8.193644e-01 : vdd < 1.89 ? 9.023968e-01 : 9.811098e-01)}
 .nodeset v(xboard.xchip.xcore.xs2d.sb)={reset_on ? (vdd < 1.71 ? 8.193689e-01 : vdd < 1.89 ? 9.024045e-01 : 9.811803e-01) : (vdd < 1.71 ? 8.193644e-01 : vdd < 1.89 ? 9.023968e-01 : 9.811098e-01)}
@@ -105,7 +103,7 @@
 .nodeset v(xboard.xchip.xcore.xs2d.xota.zp)={reset_on ? (vdd < 1.71 ? 7.358721e-01 : vdd < 1.89 ? 7.224474e-01 : 7.120300e-01) : (vdd < 1.71 ? 7.358719e-01 : vdd < 1.89 ? 7.224474e-01 : 7.120303e-01)}
 .nodeset v(xboard.xchip.xcore.xtia.cfloor)={reset_on ? (vdd < 1.71 ? 1.997197e-01 : vdd < 1.89 ? 2.596295e-01 : 3.461306e-01) : (vdd < 1.71 ? 1.997197e-01 : vdd < 1.89 ? 2.596295e-01 : 3.461306e-01)}
 .nodeset v(xboard.xchip.xcore.xtia.comp)={reset_on ? (vdd < 1.71 ? 7.290682e-01 : vdd < 1.89 ? 8.099666e-01 : 8.909122e-01) : (vdd < 1.71 ? 7.290778e-01 : vdd < 1.89 ? 8.099763e-01 : 8.909135e-01)}
-.nodeset v(xboard.xchip.xcore.xtia.comp_reset)={reset_on ? (vdd < 1.71 ? 7.290682e-01 : vdd < 1.89 ? 8.099666e-01 : 8.909122e-01) : (vdd < 1.71 ? 1.080001e+00 : vdd < 1.89 ? 1.199063e+00 : 1.217550e+00)}
+.nodeset v(xboard.xchip.xcore.xtia.comp_reset)={reset_on ? (vdd < 1.71 ? 7.290682e-01 : vdd < 1.89 ? 8.099666e-01 : 8.909122e-01) : (vdd < 1.71 ? 1.080001e+00 : vdd < 1.89 ? 1.199068e+00 : 1.217545e+00)}
 .nodeset v(xboard.xchip.xcore.xtia.first)={reset_on ? (vdd < 1.71 ? 6.633445e-01 : vdd < 1.89 ? 6.530645e-01 : 6.585383e-01) : (vdd < 1.71 ? 6.633443e-01 : vdd < 1.89 ? 6.530643e-01 : 6.585382e-01)}
 .nodeset v(xboard.xchip.xcore.xtia.mirror)={reset_on ? (vdd < 1.71 ? 6.577887e-01 : vdd < 1.89 ? 6.553305e-01 : 6.619497e-01) : (vdd < 1.71 ? 6.577882e-01 : vdd < 1.89 ? 6.553300e-01 : 6.619496e-01)}
 .nodeset v(xboard.xchip.xcore.xtia.nbias)={reset_on ? (vdd < 1.71 ? 7.999434e-01 : vdd < 1.89 ? 8.305497e-01 : 8.856754e-01) : (vdd < 1.71 ? 7.999434e-01 : vdd < 1.89 ? 8.305497e-01 : 8.856754e-01)}
@@ -122,6 +120,6 @@
 .nodeset v(xboard.xchip.xcore.xtia.pseudo_gate)={reset_on ? (vdd < 1.71 ? 2.647135e-01 : vdd < 1.89 ? 4.107844e-01 : 6.020287e-01) : (vdd < 1.71 ? 2.647135e-01 : vdd < 1.89 ? 4.107844e-01 : 6.020287e-01)}
 .nodeset v(xboard.xchip.xcore.xtia.source_n)={reset_on ? (vdd < 1.71 ? 1.731683e-01 : vdd < 1.89 ? 2.163173e-01 : 2.811475e-01) : (vdd < 1.71 ? 1.731689e-01 : vdd < 1.89 ? 2.163191e-01 : 2.811482e-01)}
 .nodeset v(xboard.xchip.xcore.xtia.source_p)={reset_on ? (vdd < 1.71 ? 1.276848e+00 : vdd < 1.89 ? 1.238259e+00 : 1.185244e+00) : (vdd < 1.71 ? 1.276857e+00 : vdd < 1.89 ? 1.238269e+00 : 1.185246e+00)}
-.nodeset v(xboard.xchip.xcore.xtia.switch_reset)={reset_on ? (vdd < 1.71 ? 7.290682e-01 : vdd < 1.89 ? 8.099666e-01 : 8.909122e-01) : (vdd < 1.71 ? 1.080001e+00 : vdd < 1.89 ? 1.199063e+00 : 1.217550e+00)}
+.nodeset v(xboard.xchip.xcore.xtia.switch_reset)={reset_on ? (vdd < 1.71 ? 7.290682e-01 : vdd < 1.89 ? 8.099666e-01 : 8.909122e-01) : (vdd < 1.71 ? 1.080001e+00 : vdd < 1.89 ? 1.199068e+00 : 1.217545e+00)}
 .nodeset v(xboard.xloadn.top)={reset_on ? (vdd < 1.71 ? 8.193689e-01 : vdd < 1.89 ? 9.024045e-01 : 9.811803e-01) : (vdd < 1.71 ? 8.193776e-01 : vdd < 1.89 ? 9.024001e-01 : 9.811669e-01)}
 .nodeset v(xboard.xloadp.top)={reset_on ? (vdd < 1.71 ? 8.193689e-01 : vdd < 1.89 ? 9.024045e-01 : 9.811803e-01) : (vdd < 1.71 ? 8.193776e-01 : vdd < 1.89 ? 9.024001e-01 : 9.811669e-01)}

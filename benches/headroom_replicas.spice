@@ -131,7 +131,7 @@ es_pga_xps rs_pga_xps 0 vdd 0 1
 eb_pga_xps rb_pga_xps 0 vdd 0 1
 xr_pga_xps rd_pga_xps rg_pga_xps rs_pga_xps rb_pga_xps sky130_fd_pr__pfet_01v8 w=200 l=0.35 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
 ed_pga_xpr rd_pga_xpr 0 xboard.xchip.xcore.xpga.top_r 0 1
-eg_pga_xpr rg_pga_xpr 0 xboard.xchip.xcore.xpga.gate_r 0 1
+eg_pga_xpr rg_pga_xpr 0 xboard.xchip.xcore.xpga.pbias_f 0 1
 es_pga_xpr rs_pga_xpr 0 vdd 0 1
 eb_pga_xpr rb_pga_xpr 0 vdd 0 1
 xr_pga_xpr rd_pga_xpr rg_pga_xpr rs_pga_xpr rb_pga_xpr sky130_fd_pr__pfet_01v8 w=200 l=0.35 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38

@@ -29,7 +29,7 @@ xnr drain_r vcm_ref source vss sky130_fd_pr__nfet_01v8_lvt w=180 l=0.35 nf=18 ad
 * current and both halves of the signal reach ota_out.
 xtail source ref vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06  $ low Vdsat, source is near 0.1 V at ss_cold
 xps top_s gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.35 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38  $ about 230 uA, regular pfet for ro, its gate is free to sit low
-xpr top_r gate_r vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.35 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
+xpr top_r pbias_f vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.35 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
 
 * cascodes
 xncs ota_out ncas drain_s vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9  $ gm ro about 80, Vdsat 0.1 V
@@ -38,26 +38,18 @@ xpcs ota_out pcas top_s vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as
 xpcr ref pcas top_r vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 
 * P gate coupling
-* The reference P gate gets the same capacitor, pseudo-resistor and switches as the
-* signal one, but to vss. Both gates then take the same share of vdd through their Cgs,
-* so supply ripple moves the two P currents alike and the tail takes it up.
 xcc sum gate_p sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6  $ 3 pF, ten times the P gate, larger costs beta
-xccr vss gate_r sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6  $ matches xcc
-* The P gates sit on plain pseudo-resistors, not bleed cells, because the
-* bleed's leakage residue would offset them from pbias by several mV.
+* The P gate sits on a plain pseudo-resistor, not a bleed cell, because the
+* bleed's leakage residue would offset it from pbias by several mV.
 xpq pseudo pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ about 1.5 uA
 xnq pseudo pseudo pbias vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74  $ wide diode, pseudo-resistor runs at nA
 xrp1 gate_p pseudo rp_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ 20 to 35 MOhm for the pair, corner near 2 kHz
 xrp2 rp_mid pseudo pbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrr1 gate_r pseudo rr_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ matches xrp1
-xrr2 rr_mid pseudo pbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* Reset holds both P gates at pbias, so the coupling caps are charged when pga_rst
+* Reset holds the P gate at pbias, so the coupling cap is charged when pga_rst
 * falls. The reset loop then runs on the N pair alone, which keeps it stable
-* with Cin on the output. The switch charge at release is common to the pair.
+* with Cin on the output.
 xsgn gate_p pga_rst pbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, low charge at release
 xsgp gate_p pga_rst_b pbias vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xsrgn gate_r pga_rst pbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ matches xsgn
-xsrgp gate_r pga_rst_b pbias vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * input capacitor, 8 Cu
 xcin1 pga_in sum sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03  $ Cu, 250 fF
@@ -94,7 +86,6 @@ cwsum sum vss 10f
 cwout ota_out vss 15f
 cwpga pga_out vss 15f
 cwgate gate_p vss 5f
-cwgater gate_r vss 5f
 cwref ref vss 5f
 cwsource source vss 5f
 cwpb pbias vss 5f

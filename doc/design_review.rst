@@ -231,10 +231,10 @@ that those rows do not show. Each case below has a run or row that fails if it c
        PGA alone from 4.2 V/V to 1 to 9 mV/V below 1 MHz. With it the DC point with reset low
        failed every homotopy at ff_hot and fell into a state of 45 kOhm, so the first OTA2
        stays. With the copy, the chain still read -3 dB at 10 MHz at tt through tia_out.
-       The reference P gate now has a copy of the signal gate's network (3 pF to vss, the same
-       pseudo-resistor and switches), which took the PGA alone to 0.5 V/V and psrr18 from
-       -18.7 to -8.7 dB at the worst corner. The TIA's pbias and the vcm_ref filter limit the
-       rest.
+       A copy of the signal gate's network on the reference P gate took the PGA alone to
+       0.5 V/V and psrr18 from -18.7 to -8.7 dB at the worst corner, but noise18's DC point at
+       sf_cold then fell back to a transient one, so the first OTA2 stays. The TIA's pbias and
+       the vcm_ref filter limit the rest.
      - psrr18 at every corner (signoff/pending)
    * - RV-2
      - major

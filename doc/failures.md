@@ -145,10 +145,13 @@ Attempt 3 keeps the first OTA2 and moves the reference P gate (xpr) off pbias_f 
 gate_r, which gets a copy of the signal gate's network: 3 pF to vss, the same pseudo-resistor pair
 from pbias and the same reset switches. pbias_f now drives xpnc only. Both P gates then take the
 same share of vdd through their Cgs, so the ripple reaches the pair as common mode. gate_r sits
-within 60 uV of pbias, and every DC point with reset low still converges directly. The PGA alone
-went from 4.1 V/V of supply to pga_out to 0.46 to 0.49 V/V, and psrr18 rose from -18.4 to -8.1 dB
-at tt (schematic PGA, drawn TIA). ac18, noise18, pm_pga, settle at 18 dB, test_gain and
-headroom_pga held at tt, and the first three also at ff_hot, so the change stays.
+within 60 uV of pbias. The PGA alone went from 4.1 V/V of supply to pga_out to 0.46 to 0.49 V/V,
+and psrr18 rose from -18.4 to -8.1 dB at tt and to -8.7 dB at sf_cold (schematic PGA, drawn TIA).
+ac18, noise18, pm_pga, settle at 18 dB, test_gain and headroom_pga held at tt, and the first three
+also at ff_hot. In the sign-off run, though, noise18's DC point at sf_cold failed every homotopy
+and fell back to a transient DC point (906 uA of input noise), as it did with the OTA2 of the
+headroom attempt below, and a fuller list of DC-point guesses did not help. The first OTA2 is
+back, and psrr18 stays open at -18.7 dB.
 
 The rest of the chain now limits the row. With each block's supply pin split in a copy of the
 psrr18 deck and the PGA's supply held quiet, the chain reads 9.5, 11.7 and -5.0 dB at 0.1, 1 and
@@ -156,8 +159,8 @@ psrr18 deck and the PGA's supply held quiet, the chain reads 9.5, 11.7 and -5.0 
 0.956 there. The vcm_ref filter passes 13.5 mV/V of the divider's ripple at 100 kHz, and the
 control logic's levels on the TIA's switch gates put 9 mV/V on the TIA input. A copy of the
 summing node for xnr (12 Cu to vss) took the chain to 4.4, 6.5 and -4.6 dB at tt, but that node
-has no clean DC path (the bleed moved vcm_ref by -16 to -23 mV), so it was left out. The next
-step is in the TIA and the bias cell, and psrr18 stays open at -8.7 dB (sf_cold).
+has no clean DC path (the bleed moved vcm_ref by -16 to -23 mV), so it was left out. After the
+PGA, the next steps are in the TIA and the bias cell.
 
 ## Bleeds pumped charge under an overload
 
@@ -430,3 +433,31 @@ transient DC point, so noise18 read 4.4 mA. That DC point was already the weakes
 the committed circuits it needs gmin stepping. An `op` in place of the noise analysis in the
 failing deck converged directly, so the noise analysis reaches its DC point differently; that
 was not looked into further. Both steps were taken back, and the row stays open at 17.6 mV.
+
+## The PGA bleed's gate after a power-up with reset low (open)
+
+Probes of powerup at tt (20 us ramp) and ff_hot (1 us ramp) showed three causes. A 100 ns reset
+cannot recharge the nodes it shorts: at release vcm_ref was 260 and 304 mV low, the 22 kOhm divider
+tap itself 249 and 293 mV low and vocm 231 and 279 mV low, and the TIA's nbias fell from 0.83 to
+0.31 V when the N gates (at 0.07 and 0.35 V) were switched onto it, so the TIA stayed on its rail.
+With a 1 us reset, the PGA's bias filters at ss_hot (ibf 2 mV, pbias 1 mV and gate_p 4 mV off at
+release) moved pga_out by 8 mV in the 2 us after release. Last, pga_out falls from its rail to
+vcm_ref at the reset edge while the summing node barely moves, which leaves the PGA bleed's gate
+0.1 to 0.34 V above its level. Its 2 nA sink then moves it by about 26 mV in 2 us, and the bleed's
+60 fF couples that into the summing node: 16 mV at tt and 31 mV at ff_hot on the output.
+
+Attempt: an 80 uA divider with a 0.5 kOhm bypass, bypasses with half-size dummies on both PGA
+filters, a first reset of at least 2 us after a ramp with reset low, and a switch that puts the
+PGA bleed's gate in reset onto vbg, a copy of the bleed's diode in the bias cell (400 units at
+the same 1 nA a unit). Both powerup rows were met at every corner and ramp (gain within 0.01 dB,
+baseline -0.67 to +0.92 mV), and power, startup, ac18, test1m, release and burst held. Without the
+gate switch the baseline read +28 mV at ff_hot (1 us ramp) and +15 mV at tt (20 us ramp).
+
+It failed settle: 505 ns at ss_cold and 530 ns at sf_cold against 400 ns, against 297 and 295 ns
+with the gate switch held open. vbg sits -1.7 to +2.8 mV from the gate's own level over the
+corners, and every reset, not only the first, leaves that error on the gate to drift back through
+the 2 nA sink. burst moved the same way, to -9.65 mV at ss_cold. Mismatch alone puts several mV
+between any copy and one bleed at 1 nA a unit, so a better copy will not do, and a 40 us first
+reset without the switch still left 7 mV at ss_cold. The gate needs a reset path that acts only
+after power-up, or a bleed whose gate recovers faster. The attempt was not taken in, and the
+powerup rows stay open.
