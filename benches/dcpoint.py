@@ -8,9 +8,9 @@ corner per supply (ss_cold for 1.62 V, tt for 1.8 V and ff_hot for 1.98 V), and 
 node's value as a .nodeset that picks its value by the deck's vdd and reset_on. Select levels
 follow gain_db. Nodes that depend on test_en are left out, and so are the nodes inside leaf
 cells (resistor bodies, extracted devices, bleed chains, logic cells), because every .nodeset
-costs time in each Newton iteration that holds it and the block-level nets are enough. Nets
-that only extraction names are left out too, so that a run with the TIA's schematic can read
-the file.
+costs time in each Newton iteration that holds it and the block-level nets are enough. The
+nets between the TIA's resistor segments, which only extraction names, stay: without them
+noise18's DC point at sf_cold fell back to a transient one.
 
 A guess only sets where Newton starts; the DC point is still solved to the simulator's
 tolerances. After a circuit change, run `make dcpoint` so that the guesses stay close.
@@ -31,9 +31,8 @@ BOARD = "xboard.xchip.xcore."
 # Pin-driven and test-mode nodes: sources set the first, test_en the second
 SKIP = re.compile(r"^(vdd|reset|tester|xboard\.(gain|test|want|reset|tester)|.*\.(test|test_b|test_far)$)")
 
-# Nodes inside leaf cells (resistor bodies, extracted devices, bleed chains, logic cells), and
-# the nets that only extraction names, which a run with the TIA's schematic does not have
-INTERNAL = re.compile(r"\.x\d|\.rb$|\.(xbf|xbl[abnp])\.|\.xctrl\.(?!gain_q_0$)|\.xrelease_\w+\.|\.net_\d")
+# Nodes inside leaf cells: resistor bodies, extracted devices, bleed chains and logic cells
+INTERNAL = re.compile(r"\.x\d|\.rb$|\.(xbf|xbl[abnp])\.|\.xctrl\.(?!gain_q_0$)|\.xrelease_\w+\.")
 
 # Select levels by gain code, as benches/board.spice drives them. A gain_db of 0 is the loop
 # bench's own setting, which runs the chain at 18 dB.

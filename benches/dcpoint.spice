@@ -110,6 +110,12 @@
 .nodeset v(xboard.xchip.xcore.xtia.ncas)={reset_on ? (vdd < 1.71 ? 9.548594e-01 : vdd < 1.89 ? 1.005380e+00 : 1.093586e+00) : (vdd < 1.71 ? 9.548594e-01 : vdd < 1.89 ? 1.005380e+00 : 1.093586e+00)}
 .nodeset v(xboard.xchip.xcore.xtia.ndrain_cm)={reset_on ? (vdd < 1.71 ? 3.124728e-01 : vdd < 1.89 ? 3.721430e-01 : 4.636971e-01) : (vdd < 1.71 ? 3.124730e-01 : vdd < 1.89 ? 3.721432e-01 : 4.636972e-01)}
 .nodeset v(xboard.xchip.xcore.xtia.ndrain_in)={reset_on ? (vdd < 1.71 ? 3.123805e-01 : vdd < 1.89 ? 3.721893e-01 : 4.638334e-01) : (vdd < 1.71 ? 3.123807e-01 : vdd < 1.89 ? 3.721894e-01 : 4.638334e-01)}
+.nodeset v(xboard.xchip.xcore.xtia.net_144_4_n25_49)={reset_on ? (vdd < 1.71 ? 7.290682e-01 : vdd < 1.89 ? 8.099666e-01 : 8.909122e-01) : (vdd < 1.71 ? 7.290779e-01 : vdd < 1.89 ? 8.099765e-01 : 8.909136e-01)}
+.nodeset v(xboard.xchip.xcore.xtia.net_150_27_n25_49)={reset_on ? (vdd < 1.71 ? 7.290682e-01 : vdd < 1.89 ? 8.099667e-01 : 8.909122e-01) : (vdd < 1.71 ? 7.290780e-01 : vdd < 1.89 ? 8.099766e-01 : 8.909137e-01)}
+.nodeset v(xboard.xchip.xcore.xtia.net_156_14_n25_49)={reset_on ? (vdd < 1.71 ? 7.290682e-01 : vdd < 1.89 ? 8.099666e-01 : 8.909122e-01) : (vdd < 1.71 ? 7.290779e-01 : vdd < 1.89 ? 8.099764e-01 : 8.909135e-01)}
+.nodeset v(xboard.xchip.xcore.xtia.net_162_01_n25_49)={reset_on ? (vdd < 1.71 ? 7.290683e-01 : vdd < 1.89 ? 8.099667e-01 : 8.909123e-01) : (vdd < 1.71 ? 7.290781e-01 : vdd < 1.89 ? 8.099767e-01 : 8.909137e-01)}
+.nodeset v(xboard.xchip.xcore.xtia.net_167_88_n25_49)={reset_on ? (vdd < 1.71 ? 7.290682e-01 : vdd < 1.89 ? 8.099666e-01 : 8.909122e-01) : (vdd < 1.71 ? 7.290778e-01 : vdd < 1.89 ? 8.099764e-01 : 8.909135e-01)}
+.nodeset v(xboard.xchip.xcore.xtia.net_173_75_n25_49)={reset_on ? (vdd < 1.71 ? 7.290683e-01 : vdd < 1.89 ? 8.099668e-01 : 8.909123e-01) : (vdd < 1.71 ? 7.290781e-01 : vdd < 1.89 ? 8.099767e-01 : 8.909137e-01)}
 .nodeset v(xboard.xchip.xcore.xtia.nfloor)={reset_on ? (vdd < 1.71 ? 1.614328e-01 : vdd < 1.89 ? 2.082486e-01 : 2.762304e-01) : (vdd < 1.71 ? 1.614328e-01 : vdd < 1.89 ? 2.082486e-01 : 2.762304e-01)}
 .nodeset v(xboard.xchip.xcore.xtia.ngate_cm)={reset_on ? (vdd < 1.71 ? 7.999434e-01 : vdd < 1.89 ? 8.305497e-01 : 8.856754e-01) : (vdd < 1.71 ? 7.999438e-01 : vdd < 1.89 ? 8.305517e-01 : 8.856762e-01)}
 .nodeset v(xboard.xchip.xcore.xtia.ngate_in)={reset_on ? (vdd < 1.71 ? 7.999434e-01 : vdd < 1.89 ? 8.305497e-01 : 8.856754e-01) : (vdd < 1.71 ? 7.999438e-01 : vdd < 1.89 ? 8.305517e-01 : 8.856762e-01)}

@@ -107,12 +107,13 @@ def thd(runs: Path) -> None:
 
 
 def settling(runs: Path) -> None:
-    fig, axis = figure("settle", "outp - outn (mV)", "time after reset falls (ns)", logx=False)
+    fig, axis = figure("settle", "outp - outn against its value 2 us after release (mV)",
+                       "time after reset falls (ns)", logx=False)
     for view, (label, style) in VIEWS.items():
         time, vectors = read(run_folder(runs, view, "settle") / "settle.dat")
         differential = vector(vectors, "v(outp)") - vector(vectors, "v(outn)")
         start = time[np.argmax(vector(vectors, "v(reset)") < 0.5 * vector(vectors, "v(reset)")[0])]
-        final = differential[-1]
+        final = np.interp(start + 2e-6, time, differential)
         axis.plot((time - start) * 1e9, (differential - final) * 1e3, style, label=label)
     axis.axhspan(-2, 2, color="0.85")
     axis.set_xlim(0, 600)

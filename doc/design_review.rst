@@ -232,9 +232,10 @@ that those rows do not show. Each case below has a run or row that fails if it c
        failed every homotopy at ff_hot and fell into a state of 45 kOhm, so the first OTA2
        stays. With the copy, the chain still read -3 dB at 10 MHz at tt through tia_out.
        A copy of the signal gate's network on the reference P gate took the PGA alone to
-       0.5 V/V and psrr18 from -18.7 to -8.7 dB at the worst corner, but noise18's DC point at
-       sf_cold then fell back to a transient one, so the first OTA2 stays. The TIA's pbias and
-       the vcm_ref filter limit the rest.
+       0.5 V/V and psrr18 from -18.7 to -8.7 dB at the worst corner. In its sign-off run
+       noise18's DC point at sf_cold fell back to a transient one, partly or wholly through a
+       short list of DC-point guesses, so the first OTA2 stays until that is run again. The
+       TIA's pbias and the vcm_ref filter limit the rest.
      - psrr18 at every corner (signoff/pending)
    * - RV-2
      - major

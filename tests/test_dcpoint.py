@@ -53,8 +53,8 @@ def test_nodes_inside_leaf_cells_are_left_out():
                       BOARD + "xtia.net_144_4_n25_49": 0.81})
     text = "\n".join(dcpoint.nodeset_lines(run, run))
     assert "xtia.x6" not in text and "xbf." not in text and "xctrl.net12" not in text
-    assert "net_144" not in text
     assert "xs2d.xota.tc1" in text and "xpga.sum" in text and "xctrl.gain_q_0" in text
+    assert "xtia.net_144_4_n25_49" in text
 
 
 def test_a_node_missing_from_one_run_is_left_out():

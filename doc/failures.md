@@ -149,9 +149,12 @@ within 60 uV of pbias. The PGA alone went from 4.1 V/V of supply to pga_out to 0
 and psrr18 rose from -18.4 to -8.1 dB at tt and to -8.7 dB at sf_cold (schematic PGA, drawn TIA).
 ac18, noise18, pm_pga, settle at 18 dB, test_gain and headroom_pga held at tt, and the first three
 also at ff_hot. In the sign-off run, though, noise18's DC point at sf_cold failed every homotopy
-and fell back to a transient DC point (906 uA of input noise), as it did with the OTA2 of the
-headroom attempt below, and a fuller list of DC-point guesses did not help. The first OTA2 is
-back, and psrr18 stays open at -18.7 dB.
+and fell back to a transient DC point (906 uA of input noise). That run's guesses lacked the nets
+between the TIA's resistor segments, and the next run, with the first OTA2 back and the same
+short list, failed the same way (943 uA), while the list with those nets converged again
+(4.49 nA). So the short list caused at least that second failure, and whether this OTA2 keeps
+its DC point at sf_cold with the full list was not run. The first OTA2 stays for now, and psrr18
+stays open at -18.7 dB.
 
 The rest of the chain now limits the row. With each block's supply pin split in a copy of the
 psrr18 deck and the PGA's supply held quiet, the chain reads 9.5, 11.7 and -5.0 dB at 0.1, 1 and
