@@ -87,20 +87,22 @@ check: test signoff
 clean:
 	rm -rf build
 
-# Datasheet curves at tt from both TIA views, and its table from the last `make check`.
+# Datasheet curves at tt, with both TIA views where the bench allows, and its table from the
+# last `make check`.
 # RUN names that sign-off run, for example RUN="2026-12-20, commit abc1234". A bench whose row
 # fails still leaves its curves; the script fails on any file that a run did not write.
 JOBS ?= 4
 datasheet: deps ctrl layout model
 	@test -n "$(RUN)" || { echo "give RUN, the date and commit of the sign-off run"; exit 1; }
+	rm -rf build/datasheet
 	$(VENV)/bin/pip install --no-cache-dir --quiet -r doc/requirements.txt
+	for bench in model noise18 thd6 psrr18; do \
+	  signoff sim signoff/jasecho.toml $$bench --corner tt --samples 0 -j $(JOBS) \
+	    --out build/datasheet/extracted/$$bench > build/datasheet.extracted.$$bench.log 2>&1 || true; \
+	done
 	for view in extracted schematic; do \
 	  flag=$$( [ $$view = schematic ] && echo --schematic ); \
-	  for bench in model noise18 thd6 psrr18; do \
-	    signoff sim signoff/jasecho.toml $$bench --corner tt --samples 0 -j $(JOBS) $$flag \
-	      --out build/datasheet/$$view/$$bench > build/datasheet.$$view.$$bench.log 2>&1; \
-	  done; \
 	  signoff sim signoff/jasecho.toml settle --corner tt --at gain_db=18 --samples 0 -j $(JOBS) $$flag \
-	    --out build/datasheet/$$view/settle > build/datasheet.$$view.settle.log 2>&1; \
+	    --out build/datasheet/$$view/settle > build/datasheet.$$view.settle.log 2>&1 || true; \
 	done
 	$(VENV)/bin/python doc/datasheet.py --run "$(RUN)"

@@ -22,15 +22,18 @@ from measure.wrdata import BenchDataError, read, vector  # noqa: E402
 
 OUT = ROOT / "doc" / "datasheet"
 VIEWS = {"extracted": ("extracted TIA", "-"), "schematic": ("schematic TIA", "--")}
+# The benches that start from benches/dcpoint.spice run with the extracted TIA only: its guesses
+# name nets that only extraction makes, and ngspice refuses such a guess on a missing node.
+EXTRACTED_ONLY = {"extracted": VIEWS["extracted"]}
 MARK_BEGIN = "<!-- characteristics: written by doc/datasheet.py, do not edit by hand -->"
 MARK_END = "<!-- end of characteristics -->"
 
 # Rows of the table: row name, parameter, unit, digits
 TABLE = [
-    ("power", "Supply power", "mW", 2),
+    ("power", "Supply power (tt only)", "mW", 2),
     ("bw_high18", "Upper -3 dB point, 18 dB", "MHz", 1),
     ("bw_low18", "Lower -3 dB point, 18 dB", "kHz", 2),
-    ("gain18_mismatch", "Mid-band transimpedance, 18 dB, 100 mismatch samples", "kOhm", 0),
+    ("gain18_mismatch", "Mid-band transimpedance, 18 dB, 100 mismatch samples at ss_cold and ss_hot", "kOhm", 0),
     ("noise18", "Input noise, 1 to 16 MHz, 18 dB", "nA rms", 2),
     ("thd6", "THD, 1 Vpp at 10 MHz, 6 dB", "dBc", 1),
     ("test_gain", "Test-path gain error at 1 MHz", "dB", 2),
@@ -70,7 +73,7 @@ def save(fig, name: str) -> None:
 
 def transimpedance(runs: Path) -> None:
     fig, axis = figure("transimpedance", "transimpedance (dBOhm)", "frequency (Hz)")
-    for view, (label, style) in VIEWS.items():
+    for view, (label, style) in EXTRACTED_ONLY.items():
         folder = run_folder(runs, view, "model")
         for gain in (6, 12, 18):
             frequency, vectors = read(folder / f"passband{gain}.dat")
@@ -83,7 +86,7 @@ def transimpedance(runs: Path) -> None:
 
 def noise(runs: Path) -> None:
     fig, axis = figure("noise", "input noise (pA/rtHz)", "frequency (Hz)")
-    for view, (label, style) in VIEWS.items():
+    for view, (label, style) in EXTRACTED_ONLY.items():
         frequency, vectors = read(run_folder(runs, view, "noise18") / "noise18.dat")
         axis.plot(frequency, vector(vectors, "inoise_spectrum") * 1e12, style, label=label)
     axis.legend(fontsize=8)
@@ -92,7 +95,7 @@ def noise(runs: Path) -> None:
 
 def thd(runs: Path) -> None:
     fig, axis = figure("thd", "output (dBV)", "frequency (MHz)", logx=False)
-    for view, (label, style) in VIEWS.items():
+    for view, (label, style) in EXTRACTED_ONLY.items():
         time, vectors = read(run_folder(runs, view, "thd6") / "thd6.dat")
         differential = vector(vectors, "v(outp)") - vector(vectors, "v(outn)")
         grid = np.linspace(1.5e-6, 2.5e-6, 2000, endpoint=False)
@@ -124,7 +127,7 @@ def settling(runs: Path) -> None:
 
 def supply_rejection(runs: Path) -> None:
     fig, axis = figure("psrr", "supply to output (dB)", "frequency (Hz)")
-    for view, (label, style) in VIEWS.items():
+    for view, (label, style) in EXTRACTED_ONLY.items():
         frequency, vectors = read(run_folder(runs, view, "psrr18") / "psrr18.dat")
         ratio = np.abs(vector(vectors, "output")) / np.abs(vector(vectors, "supply"))
         axis.plot(frequency, 20 * np.log10(ratio), style, label=label)
@@ -144,7 +147,7 @@ def characteristics(values_csv: Path, run: str) -> str:
             except ValueError:
                 raise BenchDataError(f"{values_csv}: unreadable value in {row}") from None
     lines = [MARK_BEGIN, "",
-             f"Over the five corners, from the sign-off run of {run}. The TIA is simulated from its",
+             f"Over the five corners unless noted, from the sign-off run of {run}. The TIA is simulated from its",
              "extracted layout and every other block from its schematic; the last two rows come from the",
              "model fitted at each corner.", "",
              "| Parameter | Min | Typ (tt) | Max | Unit |", "|---|---|---|---|---|"]

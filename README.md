@@ -41,49 +41,65 @@ main curves, is [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
-The figures below come from a complete `.ci/run` in a clean clone of commit 458de68 on
-2026-12-20, which ran `signoff run` on both configurations. Every chain figure simulates the TIA
-core from its extracted layout and every other block from its schematic with junction areas and
-estimated wire loads; none comes from a model yet. Typical is tt at 6, 12 and 18 dB where a row
-runs at each gain. The circuits have not changed since that run.
+The figures below come from a complete `.ci/run` in a clean clone of commit 7af73c1 on
+2026-12-20, which ran `signoff run` on both configurations; its verdicts were SIGNOFF OPEN for
+both, with every failing row listed in signoff/pending. The source column says what was
+simulated: "extracted TIA" is the chain with the TIA core from its extracted layout and every
+other block from its schematic with junction areas and estimated wire loads; "model" rows come
+from model/jasecho.va fitted at each corner; the logic rows come from Icarus on the RTL and from
+the OpenROAD flow. Typical is tt, at 6, 12 and 18 dB where a row runs at each gain (and at the
+1 and 20 us ramps for the start-up rows). The datasheet, doc/datasheet.md, has the same run's
+minimum, typical and maximum over the corners, and its curves.
 
-| Row | Limit | Typical (tt) | Worst | Where | Runs |
-|---|---|---|---|---|---|
-| Lower -3 dB point at 18 dB | at most 1 MHz | 0.002 | 0.0034 | ff_hot | 5 corners |
-| Upper -3 dB point at 18 dB | at least 16 MHz | 58.6 | 41.0 | ss_cold | 5 corners |
-| Passband yield over 100 mismatch samples | at least 0.98 | | 1.00 | ss_cold and ss_hot | 200 samples |
-| Mid-band gain of every mismatch sample (own row) | 254 to 403 kOhm | | 373 | ss_hot sample 88 | 200 samples |
-| Input noise at 18 dB, 1 to 16 MHz | at most 8 nA | 4.90 | 5.52 | ff_hot | 5 corners |
-| THD at 6 dB, 1 Vpp, 10 MHz | at most -40 dBc | -57.5 | -43.7 | sf_cold | 5 corners |
-| Power | at most 5.5 mW | 3.90 | | | tt only |
-| Test-path gain error at 1 MHz | -0.5 to 0.5 dB | 0.02, 0.02, 0.03 | 0.05 | ff_hot, 6 dB | 5 corners, 3 gains |
-| Settling after reset | at most 400 ns | 78, 87, 286 | 377 | ff_hot, 18 dB | 5 corners, 3 gains |
-| Echo gain error, typical | -1 to 1 dB | 0.07, -0.003, -0.11 | -0.11 | tt, 18 dB | 3 gains |
-| Echo gain error, every corner | -2 to 2 dB | 0.07, -0.003, -0.11 | 1.27 | ss_hot, 6 dB | 5 corners, 3 gains |
-| Phase margin, TIA | at least 45 deg | 60.4 | 47.7 | ff_hot | 5 corners |
-| Phase margin, FVF | at least 45 deg | 64.6 | 58.3 | ff_hot | 5 corners |
-| Phase margin, PGA | at least 45 deg | 78.2, 74.2, 70.0 | 65.0 | ff_hot, 18 dB | 5 corners, 3 gains |
-| Phase margin, S2D | at least 45 deg | 62.5 | 60.7 | ff_hot | 5 corners |
-| Phase margin, CMFB | at least 45 deg | 61.1 | 58.8 | ff_hot | 5 corners |
-| Start-up current | at least 1 mA | 2.17 | 1.46 | sf_cold, 1 us ramp | 5 corners, 2 ramps |
-| Start-up time | at most 10 us | 5.07 (1 us ramp) | 7.16 | sf_cold, 1 us ramp | 5 corners, 2 ramps |
-| Baseline after a 5 us full-scale burst (own row) | -10 to 10 mV | -2.8 | -7.4 | ss_cold | 5 corners |
-| Supply rejection at 18 dB (own row) | at least 26 dB | -18.4 | -18.7 | sf_cold | 5 corners |
-| Baseline 2 us after a 5x overload (own row) | -10 to 10 mV | -397 | -665 | ff_hot | 5 corners |
-| Gain change after a 5x overload (own row) | -1 to 1 dB | -0.004 | -0.010 | ff_hot | 5 corners |
-| Gain after power-up with reset low (own row) | -1 to 1 dB | -61.1 (1 us), -82.3 (20 us) | -82.3 | tt, 20 us ramp | 5 corners, 2 ramps |
-| Baseline after power-up with reset low (own row) | -10 to 10 mV | 33.4 | -757 | ff_hot, 1 us ramp | 5 corners, 2 ramps |
-| Saturation margin, OTA1 (own row) | at least 50 mV | 72.1 | 60.7 | ss_hot | 5 corners, 3 gains |
-| Saturation margin, OTA2 (own row) | at least 50 mV | 64.7 | 17.6 | ss_hot | 5 corners, 3 gains |
-| Saturation margin, OTA3 and CMFB (own row) | at least 50 mV | 167 | 101 | ss_hot | 5 corners, 3 gains |
-| Gap between switch releases (own row) | at least 20 ns | 32.8 | 24.6 | ff_hot | 5 corners |
-| N to P skew of a switch drive (own row) | at most 0.25 ns | 0.036 | 0.121 | ss_cold | 5 corners |
-| TIA alone, closed-loop bandwidth (tia.toml) | at least 60 MHz | 73.8 | 55.0 | ss_hot | 5 corners, extracted |
+| Row | Limit | Typical (tt) | Worst | Where | Runs | Source |
+|---|---|---|---|---|---|---|
+| Lower -3 dB point at 18 dB | at most 1 MHz | 0.002 | 0.00338 | ff_hot | 5 runs | extracted TIA |
+| Upper -3 dB point at 18 dB | at least 16 MHz | 58.6 | 41 | ss_cold | 5 runs | extracted TIA |
+| Passband yield over 100 mismatch samples | at least 0.98 | | 1.00 | ss_cold and ss_hot | 200 runs | extracted TIA |
+| Mid-band gain of every mismatch sample (own row) | 254 to 403 kOhm |  | 373 | ss_hot sample 88 | 200 runs | extracted TIA |
+| Input noise at 18 dB, 1 to 16 MHz | at most 8 nA | 4.9 | 5.52 | ff_hot | 5 runs | extracted TIA |
+| THD at 6 dB, 1 Vpp, 10 MHz | at most -40 dBc | -57.5 | -43.7 | sf_cold | 5 runs | extracted TIA |
+| Power | at most 5.5 mW | 3.90 | | | 1 run | extracted TIA |
+| Test-path gain error at 1 MHz | -0.5 to 0.5 dB | 0.021, 0.0231, 0.0285 | 0.0527 | ff_hot gain_db=6 | 15 runs | extracted TIA |
+| Settling after reset | at most 400 ns | 77.8, 86.5, 286 | 377 | ff_hot gain_db=18 | 15 runs | extracted TIA |
+| Echo gain error, typical | -1 to 1 dB | 0.0703, -0.00281, -0.111 | -0.111 | tt gain_db=18 | 3 runs | extracted TIA |
+| Echo gain error, every corner | -2 to 2 dB | 0.0703, -0.00281, -0.111 | 1.27 | ss_hot gain_db=6 | 15 runs | extracted TIA |
+| Phase margin, TIA | at least 45 deg | 60.4 | 47.7 | ff_hot | 5 runs | extracted TIA |
+| Phase margin, FVF | at least 45 deg | 64.6 | 58.3 | ff_hot | 5 runs | extracted TIA |
+| Phase margin, PGA | at least 45 deg | 78.3, 74.3, 70 | 65 | ff_hot gain_db=18 | 15 runs | extracted TIA |
+| Phase margin, S2D | at least 45 deg | 62.5 | 60.7 | ff_hot | 5 runs | extracted TIA |
+| Phase margin, CMFB | at least 45 deg | 61.1 | 58.8 | ff_hot | 5 runs | extracted TIA |
+| Start-up current | at least 1 mA | 2.17, 2.17 | 1.46 | sf_cold ramp_us=1 | 10 runs | extracted TIA |
+| Start-up time | at most 10 us | 5.05, 1.2 | 7.16 | sf_cold ramp_us=1 | 10 runs | extracted TIA |
+| Baseline after a 5 us full-scale burst (own row) | -10 to 10 mV | -2.87 | -7.39 | ss_cold | 5 runs | extracted TIA |
+| Supply rejection at 18 dB (own row) | at least 26 dB | -18.4 | -18.7 | sf_cold | 5 runs | extracted TIA |
+| Baseline 2 us after a 5x overload (own row) | -10 to 10 mV | -397 | -665 | ff_hot | 5 runs | extracted TIA |
+| Gain change after a 5x overload (own row) | -1 to 1 dB | -0.00429 | -0.0103 | ff_hot | 5 runs | extracted TIA |
+| Gain after power-up with reset low (own row) | -1 to 1 dB | -61.1, -82.3 | -82.3 | tt ramp_us=20 | 10 runs | extracted TIA |
+| Baseline after power-up with reset low (own row) | -10 to 10 mV | 33.4, 33.4 | -757 | ff_hot ramp_us=1 | 10 runs | extracted TIA |
+| Saturation margin, OTA1 (own row) | at least 50 mV | 72.1, 72.1, 72.1 | 60.7 | ss_hot gain_db=12 | 15 runs | extracted TIA |
+| Saturation margin, OTA2 (own row) | at least 50 mV | 64.7, 64.7, 64.7 | 17.6 | ss_hot gain_db=12 | 15 runs | extracted TIA |
+| Saturation margin, OTA3 and CMFB (own row) | at least 50 mV | 167, 167, 167 | 101 | ss_hot gain_db=12 | 15 runs | extracted TIA |
+| Gap between switch releases (own row) | at least 20 ns | 32.8 | 24.6 | ff_hot | 5 runs | extracted TIA |
+| N to P skew of a switch drive (own row) | at most 0.25 ns | 0.04 | 0.13 | ss_cold | 5 runs | extracted TIA |
+| Model's band against the transistors' | -10 to 10 % | -0.397 | -0.543 | ff_hot | 5 runs | model and extracted |
+| Model's upper -3 dB point at 18 dB (own row) | at least 16 MHz | 58.3 | 40.9 | ss_cold | 5 runs | model |
+| SNR at full scale, 18 dB (stretch) | at least 44 dB | 46.7 | 44.5 | ss_hot | 5 runs | model |
+| Logic testbench failures | 0 | 0 | 0 | | 1 run | Icarus, RTL |
+| Outputs unknown after reset | 0 | 0 | 0 | | 1 run | Icarus, RTL |
+| Routing violations of the logic | 0 | 0 | 0 | | 1 run | OpenROAD |
+| Setup slack, slow corner | at least 0 ns | 1.12 | 1.12 | | 1 run | OpenROAD |
+| Hold slack, slow corner | at least 0 ns | 3.88 | 3.88 | | 1 run | OpenROAD |
+| Setup slack, fast corner | at least 0 ns | 1.65 | 1.65 | | 1 run | OpenROAD |
+| Hold slack, fast corner | at least 0 ns | 0.609 | 0.609 | | 1 run | OpenROAD |
+| TIA alone, closed-loop bandwidth (tia.toml) | at least 60 MHz | 73.8 | 55.0 | ss_hot | 5 runs | extracted TIA alone |
 
-In the same run the planted fault pga_sel12_on_plate6 was caught by the test-path row (-15.2 dB
-at 12 dB and tt), and the drawn slip tia_test_strap_on_feedback by LVS. rtest_half_length was
-not caught, because its patch to circuits/tia.spice no longer reaches a chain that simulates the
-extracted TIA; it stays listed as a miss.
+In the same run every planted fault but one was caught: pga_sel12_on_plate6 by the test-path
+row (-20.0 dB at ss_cold and 12 dB), s2d_compensation_tenfold by the model's band (5.4 MHz at
+sf_cold), ctrl_sel6_from_gain0 by the logic bench (84 failures), and the drawn slip
+tia_test_strap_on_feedback by LVS. rtest_half_length was not caught, because its patch to
+circuits/tia.spice no longer reaches a chain that simulates the extracted TIA; it stays listed as
+a miss.
 
 Every DC point with reset low is unique on this design: the bleeds take no bias current into
 their terminals, so the PGA's and S2D's summing nodes have no DC path but the bleed channel.
@@ -178,31 +194,33 @@ installed on the build machine, and numpy and pytest from PyPI, which the Makefi
 `.ci/run` installs the packages it uses and calls `make check`.
 
 The whole of `.ci/run` aims at 60 CPU-minutes (user plus sys), so that a 2-core machine finishes
-it well within CI's 120-minute limit. That aim is not met. A complete `.ci/run` of commit d79efde
-in a clean clone, alone on an 8-core machine (2026-12-20), took 29 minutes and 141 CPU-minutes
-(138.1 user, 2.9 sys), which is about 75 minutes on 2 cores. The split below is the time of each
-bench's runs added up, which on a machine with a free core per run is close to their CPU time.
+it well within CI's 120-minute limit. That aim is not met. A complete `.ci/run` of commit 7af73c1
+in a clean clone (2026-12-20) took 18 minutes on 8 cores and 95 CPU-minutes (91.6 user, 3.2 sys),
+about 48 minutes on 2 cores, against 141 CPU-minutes for commit d79efde. The split below is each
+part's share of the run times added up. Other simulations shared the machine during that run, so
+the runs' times add up to more than the CPU time, and only the shares are given.
 
-| Part | Runs | Minutes |
+| Part | Runs | Share (%) |
 |---|---|---|
-| powerup | 10 | 27.4 |
-| ac18 | 205 | 17.4 |
-| loops | 20 | 13.4 |
-| settle | 15 | 10.4 |
-| burst | 5 | 9.4 |
-| release | 5 | 9.2 |
-| startup | 10 | 9.0 |
-| echo | 15 | 8.7 |
-| overload | 5 | 8.0 |
-| thd6 | 5 | 5.1 |
-| headroom, test1m, noise18, power, psrr18 | 41 | 5.1 |
-| faults (test1m again at every corner and gain, twice) | 30 | about 12 |
-| tia.toml, tests, synthesis and layout | | about 2 |
+| ac18 | 205 | 27 |
+| powerup | 10 | 16 |
+| settle | 15 | 7 |
+| loops | 20 | 6 |
+| model | 5 | 6 |
+| echo | 15 | 6 |
+| burst | 5 | 6 |
+| overload | 5 | 5 |
+| startup | 10 | 4 |
+| thd6 | 5 | 3 |
+| release | 5 | 2 |
+| flow | 1 | 2 |
+| test1m, noise18, headroom, power, psrr18, logic | 42 | 4 |
+| faults (their benches again at every corner) | 36 | 8 |
+| tia.toml, tests, synthesis, model build and layout | | under 2 |
 
-One fault run alone, pga_sel12_on_plate6 at sf_cold and 12 dB, takes about 10 minutes: the
-planted slip leaves a PGA plate without a DC path, every homotopy fails and ngspice falls back to
-a transient DC point. doc/ci_cost.md records what was made cheaper and the evidence that no
-figure moved.
+The extracted TIA makes every chain run about 1.8 times as costly as its schematic would, and the
+mismatch row of ac18 alone runs 200 of those. doc/ci_cost.md records what was made cheaper, the
+evidence that no figure moved, and what was tried and dropped.
 
 ## Longer sweeps
 

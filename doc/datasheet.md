@@ -46,13 +46,36 @@ does not bring the chain into normal operation (the power-up rows in signoff/pen
 ## Electrical characteristics
 
 <!-- characteristics: written by doc/datasheet.py, do not edit by hand -->
+
+Over the five corners unless noted, from the sign-off run of 2026-12-20, commit 7af73c1. The TIA is simulated from its
+extracted layout and every other block from its schematic; the last two rows come from the
+model fitted at each corner.
+
+| Parameter | Min | Typ (tt) | Max | Unit |
+|---|---|---|---|---|
+| Supply power (tt only) | 3.90 | 3.90 | 3.90 | mW |
+| Upper -3 dB point, 18 dB | 41.0 | 58.6 | 80.7 | MHz |
+| Lower -3 dB point, 18 dB | 1.23 | 2.00 | 3.38 | kHz |
+| Mid-band transimpedance, 18 dB, 100 mismatch samples at ss_cold and ss_hot | 356 |  | 373 | kOhm |
+| Input noise, 1 to 16 MHz, 18 dB | 4.48 | 4.90 | 5.52 | nA rms |
+| THD, 1 Vpp at 10 MHz, 6 dB | -57.5 | -57.5 | -43.7 | dBc |
+| Test-path gain error at 1 MHz | -0.03 | 0.02 to 0.03 | 0.05 | dB |
+| Settling to 2 mV after reset | 66 | 78 to 286 | 377 | ns |
+| Echo gain error | -1.13 | -0.11 to 0.07 | 1.27 | dB |
+| Start-up time | 0.95 | 1.20 to 5.05 | 7.16 | us |
+| Supply rejection, 18 dB | -18.7 | -18.4 | -18.0 | dB |
+| Baseline shift after a full-scale burst | -7.4 | -2.9 | -1.4 | mV |
+| Model bandwidth error | -0.54 | -0.40 | -0.27 | % |
+| SNR at full scale, model | 44.5 | 46.7 | 47.0 | dB |
+
 <!-- end of characteristics -->
 
 ## Curves
 
-The curves are drawn by `make datasheet` from runs at tt, 18 dB unless noted, once with the TIA
-from its extracted layout (solid) and once from its schematic (dashed). Every other block is
-simulated from its schematic.
+The curves are drawn by `make datasheet` from runs at tt, 18 dB unless noted, with the TIA from
+its extracted layout and every other block from its schematic. The settling curve also shows the
+run with the TIA's schematic (dashed). The other benches start their DC points from guesses that
+name nets only the extracted TIA has, so they run with the extracted TIA alone.
 
 | Curve | Bench |
 |---|---|
