@@ -206,7 +206,12 @@ accuracy until the chain recovers.
 
 noise18 at sf_cold still needs gmin stepping for its DC point, although an `op` or an `ac` of the
 same deck converges directly in 86 iterations. A larger iteration limit for DC points (itl1 and
-itl2 at 300 and 200) did not change that.
+itl2 at 300 and 200) did not change that. The kit's transistor models set tnoimod = 1, with which
+BSIM4 adds internal source and drain nodes to every transistor once a deck holds a noise analysis,
+so that deck solves a different DC problem, and the guesses do not reach the new nodes. That
+reading comes from the model cards; ngspice's source was not read. Whether the DC point at
+sf_cold converges at all has hung on details with no design meaning, and it is what stopped the
+last two attempts at psrr18 and headroom_pga.
 
 ## The extracted TIA
 

@@ -437,6 +437,21 @@ the committed circuits it needs gmin stepping. An `op` in place of the noise ana
 failing deck converged directly, so the noise analysis reaches its DC point differently; that
 was not looked into further. Both steps were taken back, and the row stays open at 17.6 mV.
 
+Attempt 3 treated each short device on its own. The tail's Vgs sets ref, which is why the wider
+tail of the first attempt squeezed xncr at ff_hot, so the tail kept its 120 um and went to
+0.18 um, where the halo implant holds Vth up and Vdsat falls by 30 to 60 mV at the same Vgs. pcas
+sat 0.21 V above vss at ss_hot because the P cascodes' Vsg carried 45 to 80 mV of body effect;
+with xpcs, xpcr and the replica xppbc each in an n-well tied to its source, and xppc at 1.4/1,
+xnpc read 80 mV. A slightly higher N cascode gate (xnnc at l=1.3) gave the pair its Vds at
+sf_cold. The short tail took about 220 fF off ref, and the loop from ref through the tail and xnr
+then oscillated at 1.06 GHz, which only thd6 showed, so 0.3 pF on ref puts that capacitance back.
+headroom_pga read 60.7 mV at ss_cold and at least 65 mV at the other corners, and pm_pga, pm_tia,
+the passband, noise18 and settle stayed within about a degree or a few percent of their figures,
+with thd6 at ff_hot down from -57.3 to -53.7 dBc. With the guesses of the present
+benches/dcpoint.spice, though, noise18's DC point at sf_cold failed every homotopy and fell back to
+a transient one (1.05 mA), so the change was not taken in and the row stays open at 17.6 mV.
+
+
 ## The PGA bleed's gate after a power-up with reset low (open)
 
 Probes of powerup at tt (20 us ramp) and ff_hot (1 us ramp) showed three causes. A 100 ns reset
