@@ -196,7 +196,9 @@ installed on the build machine, and numpy and pytest from PyPI, which the Makefi
 The whole of `.ci/run` aims at 60 CPU-minutes (user plus sys), so that a 2-core machine finishes
 it well within CI's 120-minute limit. That aim is not met. A complete `.ci/run` of commit 7af73c1
 in a clean clone (2026-12-20) took 18 minutes on 8 cores and 95 CPU-minutes (91.6 user, 3.2 sys),
-about 48 minutes on 2 cores, against 141 CPU-minutes for commit d79efde. The split below is each
+about 48 minutes on 2 cores, against 141 CPU-minutes for commit d79efde. A later `.ci/run` of
+commit 54c644c, whose circuits and benches are the same and which had the machine to itself,
+took 14 minutes and 89 CPU-minutes (85.8 user, 3.1 sys). The split below is each
 part's share of the run times added up. Other simulations shared the machine during that run, so
 the runs' times add up to more than the CPU time, and only the shares are given.
 
