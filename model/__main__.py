@@ -12,6 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
+from measure import spectrum
 from measure.wrdata import BenchDataError, read, vector
 
 from . import fit
@@ -35,12 +36,12 @@ def environment() -> tuple[Path, Path, Path]:
     return header, netlist, folder
 
 
-def write_deck(name: str, folder: Path, header: Path, netlist: Path, gain: int = 18) -> Path:
+def write_deck(name: str, folder: Path, header: Path, netlist: Path, gain: int | None = None) -> Path:
     text = (ROOT / "model" / f"{name}.sp").read_text()
     for token, value in (("@HEADER@", header), ("@NETLIST@", netlist), ("@ROOT@", ROOT), ("@OSDI@", OSDI),
                          ("@GAIN@", gain)):
         text = text.replace(token, str(value))
-    deck = folder / (f"{name}{gain}.sp" if "@GAIN@" in (ROOT / "model" / f"{name}.sp").read_text() else f"{name}.sp")
+    deck = folder / f"{name}{'' if gain is None else gain}.sp"
     deck.write_text(text)
     return deck
 
@@ -94,7 +95,7 @@ def main() -> int:
     frequency, vectors = read(folder / "model_passband.dat")
     model = fit.passband(frequency, vector(vectors, "transimpedance", "model_passband.dat"))
     frequency, vectors = read(folder / "model_noise.dat")
-    noise_rms = fit.spectrum.integrated_rms(frequency, vector(vectors, "onoise_spectrum", "model_noise.dat"),
+    noise_rms = spectrum.integrated_rms(frequency, vector(vectors, "onoise_spectrum", "model_noise.dat"),
                                             *fit.NOISE_BAND_HZ)
     time, vectors = read(folder / "model_sine.dat")
     snr = fit.snr_db(time, vector(vectors, "differential", "model_sine.dat"), 0.7e-6, 8, 10e6, noise_rms)

@@ -21,7 +21,7 @@ export HOLD_SLACK_MARGIN = 0.1
 export DIE_AREA = 0 0 50 50
 export CORE_AREA = 5 5 45 45
 
-# The switch drivers and the lead chain are sized by hand and stay as drawn in the RTL, and
+# The switch drivers and the PGA's delay chain (lead_delay) are sized by hand and stay as drawn in the RTL, and
 # no port buffer comes between a driver pair and its switch.
 export PRE_FLOORPLAN_TCL = $(flow_dir)keep_cells.tcl
 export DONT_BUFFER_PORTS = 1

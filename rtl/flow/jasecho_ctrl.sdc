@@ -45,16 +45,16 @@ set_output_delay -clock reset -clock_fall -max 50 $modes
 # Every switch closes within 2 ns of the reset pin rising.
 set_max_delay 2 -rise_from [get_ports reset] -to $switches
 
-# The lead chain's rising edge reaches the PGA drivers after reset has already closed them
+# The PGA delay chain's rising edge reaches the PGA drivers after reset has already closed them
 # through their other input, so it is no closing path.
 set_false_path -rise_from [get_ports reset] -through [get_pins {pga_rst_drive/B pga_rst_b_drive/B}]
 
-# The PGA opens through the lead chain, within 10 ns of reset falling and no sooner than 1 ns
+# The PGA opens through its delay chain, within 10 ns of reset falling and no sooner than 1 ns
 # after it, so that the mode latches have closed first.
 set_max_delay 10 -fall_from [get_ports reset] -to [get_ports {pga_rst pga_rst_b}]
 set_min_delay 1 -fall_from [get_ports reset] -to [get_ports {pga_rst pga_rst_b}]
 
-# Reset's own fall does not move the PGA drivers while the lead chain still holds their other
+# Reset's own fall does not move the PGA drivers while the delay chain still holds their other
 # input high, so the direct path sets no earliest release.
 set_false_path -hold -fall_from [get_ports reset] -through [get_pins {pga_rst_drive/A pga_rst_b_drive/A}]
 

@@ -145,8 +145,9 @@ every net unknown and counts the outputs still unknown after one reset. The flow
 rtl/flow/config.mk, then reads the routed layout's slack and routing violations. It times
 ss_100C_1v60 and ff_n40C_1v95 with a 5% derate against rtl/flow/jasecho_ctrl.sdc, where the reset
 pin stands for a clock of 1 us with 100 ns high. Every switch must close within 2 ns of reset
-rising, and the PGA must open 1 to 10 ns after it falls. The hand-sized drivers and the lead chain
-are kept as drawn, and no clock tree is built, so reset reaches every driver on one net. The
+rising, and the PGA must open 1 to 10 ns after it falls. The hand-sized drivers and the PGA's
+delay chain (lead_delay) are kept as drawn, and no clock tree is built, so reset reaches every
+driver on one net. The
 planted fault ctrl_sel6_from_gain0 decodes the 6 dB select from gain0 alone.
 
 ## Pins
