@@ -18,7 +18,7 @@ xboard in tester outp outn reset vdd 0 board gain_db={gain_db} test_on=0
 
 .control
 save outp outn
-tran 1n 7.5u 0 2n
+tran 1n 7.5u 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata burst.dat v(outp) v(outn)

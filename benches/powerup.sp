@@ -19,6 +19,11 @@ vreset reset 0 pwl(0 {idle} {release_time - reset_width - 1n} {idle} {release_ti
 vtester tester 0 0
 vlength run_length 0 {release_time + 3.5u}
 rlength run_length 0 1meg
+* step limit of the ramp run: 200 steps over the ramp, so 5 ns for the 1 us ramp and 100 ns for
+* the 20 us one, whose 25 us of ramp and wait were bound by the step limit alone; from the pulse on
+* the truncation error sets the steps. The reference run keeps 2 ns.
+vstep step_limit 0 {ramp_us * 5n}
+rstep step_limit 0 1meg
 
 * ten cycles from 2.3 us after release; the second source cancels the first
 iburst 0 in sin(0 {echo_amp} 10meg {release_time + 2.3u})
@@ -31,8 +36,9 @@ set wr_vecnames
 
 * ramp from every node at 0 V
 let stop = @vlength[dc]
+let step = @vstep[dc]
 save outp outn reset
-tran 1n $&stop 0 5n uic
+tran 1n $&stop 0 $&step uic
 wrdata powerup_main.dat v(outp) v(outn) v(reset)
 
 * reference from the reset state

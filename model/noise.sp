@@ -14,6 +14,7 @@ vtester tester 0 0
 iecho 0 in dc 0 ac 1
 xboard in tester outp outn reset vdd 0 board gain_db={gain_db} test_on=0 rm_noisy=0
 
+.include @ROOT@/benches/hold.spice
 .include @ROOT@/benches/dcpoint.spice
 .control
 set wr_singlescale
@@ -22,4 +23,5 @@ noise v(outp, outn) iecho dec 40 1meg 20meg
 setplot noise1
 wrdata input_noise.dat inoise_spectrum
 .endc
+.include @ROOT@/benches/gates.ctl
 .end
