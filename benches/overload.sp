@@ -23,7 +23,7 @@ xboard in tester outp outn reset vdd 0 board gain_db={gain_db} test_on=0
 
 .control
 save outp outn
-tran 1n 6u 0 5n
+tran 1n 6u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata overload.dat v(outp) v(outn)

@@ -21,7 +21,7 @@ vlength run_length 0 {release_time + 3.5u}
 rlength run_length 0 1meg
 * step limit of the ramp run: 200 steps over the ramp, so 5 ns for the 1 us ramp and 100 ns for
 * the 20 us one, whose 25 us of ramp and wait were bound by the step limit alone; from the pulse on
-* the truncation error sets the steps. The reference run keeps 2 ns.
+* the truncation error sets the steps. The reference run, from a DC point, takes 10 ns.
 vstep step_limit 0 {ramp_us * 5n}
 rstep step_limit 0 1meg
 
@@ -46,7 +46,7 @@ alterparam reference=1
 reset
 let stop = @vlength[dc]
 save outp outn reset
-tran 1n $&stop 0 2n
+tran 1n $&stop 0 10n
 wrdata powerup_reference.dat v(outp) v(outn) v(reset)
 .endc
 .end
