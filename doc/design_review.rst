@@ -307,7 +307,11 @@ that those rows do not show. Each case below has a run or row that fails if it c
        same node voltages. The guesses now cover both reset levels, the transient benches use
        KLU, and the release and start-up benches take coarser steps. doc/ci_cost.md shows every
        figure before and after. Wider fingers in the TIA, which halved its extracted devices,
-       broke settling and were taken back. The aim of 60 CPU-minutes is not met.
+       broke settling and were taken back. Later the power-up, echo and burst runs took step
+       limits that the truncation error already met, the model's noise deck held the mode
+       latches as noise18 does, and the measurements ran NumPy on one thread: on two cores
+       .ci/run went from 90.5 to 80.6 CPU-minutes, side by side. The aim of 60 CPU-minutes is
+       not met; doc/ci_cost.md gives the floor of the present benches, near 80.
      - the CPU time that .ci/run prints, recorded in the README
    * - RV-8
      - minor

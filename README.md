@@ -41,8 +41,8 @@ main curves, is [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
-The figures below come from a complete `.ci/run` in a clean clone of commit 7af73c1 on
-2026-12-20, which ran `signoff run` on both configurations; its verdicts were SIGNOFF OPEN for
+The figures below come from a complete `.ci/run` in a clean clone of commit 1b43c48 on
+2026-12-20, held to two cores, which ran `signoff run` on both configurations; its verdicts were SIGNOFF OPEN for
 both, with every failing row listed in signoff/pending. The source column says what was
 simulated: "extracted TIA" is the chain with the TIA core from its extracted layout and every
 other block from its schematic with junction areas and estimated wire loads; "model" rows come
@@ -62,8 +62,8 @@ minimum, typical and maximum over the corners, and its curves.
 | Power | at most 5.5 mW | 3.90 | | | 1 run | extracted TIA |
 | Test-path gain error at 1 MHz | -0.5 to 0.5 dB | 0.021, 0.0231, 0.0285 | 0.0527 | ff_hot gain_db=6 | 15 runs | extracted TIA |
 | Settling after reset | at most 400 ns | 77.8, 86.5, 286 | 377 | ff_hot gain_db=18 | 15 runs | extracted TIA |
-| Echo gain error, typical | -1 to 1 dB | 0.0703, -0.00281, -0.111 | -0.111 | tt gain_db=18 | 3 runs | extracted TIA |
-| Echo gain error, every corner | -2 to 2 dB | 0.0703, -0.00281, -0.111 | 1.27 | ss_hot gain_db=6 | 15 runs | extracted TIA |
+| Echo gain error, typical | -1 to 1 dB | 0.0677, -0.0046, -0.11 | -0.11 | tt gain_db=18 | 3 runs | extracted TIA |
+| Echo gain error, every corner | -2 to 2 dB | 0.0677, -0.0046, -0.11 | 1.27 | ss_hot gain_db=6 | 15 runs | extracted TIA |
 | Phase margin, TIA | at least 45 deg | 60.4 | 47.7 | ff_hot | 5 runs | extracted TIA |
 | Phase margin, FVF | at least 45 deg | 64.6 | 58.3 | ff_hot | 5 runs | extracted TIA |
 | Phase margin, PGA | at least 45 deg | 78.3, 74.3, 70 | 65 | ff_hot gain_db=18 | 15 runs | extracted TIA |
@@ -71,11 +71,11 @@ minimum, typical and maximum over the corners, and its curves.
 | Phase margin, CMFB | at least 45 deg | 61.1 | 58.8 | ff_hot | 5 runs | extracted TIA |
 | Start-up current | at least 1 mA | 2.17, 2.17 | 1.46 | sf_cold ramp_us=1 | 10 runs | extracted TIA |
 | Start-up time | at most 10 us | 5.05, 1.2 | 7.16 | sf_cold ramp_us=1 | 10 runs | extracted TIA |
-| Baseline after a 5 us full-scale burst (own row) | -10 to 10 mV | -2.87 | -7.39 | ss_cold | 5 runs | extracted TIA |
+| Baseline after a 5 us full-scale burst (own row) | -10 to 10 mV | -2.85 | -7.25 | ss_cold | 5 runs | extracted TIA |
 | Supply rejection at 18 dB (own row) | at least 26 dB | -18.4 | -18.7 | sf_cold | 5 runs | extracted TIA |
 | Baseline 2 us after a 5x overload (own row) | -10 to 10 mV | -397 | -665 | ff_hot | 5 runs | extracted TIA |
 | Gain change after a 5x overload (own row) | -1 to 1 dB | -0.00429 | -0.0103 | ff_hot | 5 runs | extracted TIA |
-| Gain after power-up with reset low (own row) | -1 to 1 dB | -61.1, -82.3 | -82.3 | tt ramp_us=20 | 10 runs | extracted TIA |
+| Gain after power-up with reset low (own row) | -1 to 1 dB | -61.1, -82.2 | -82.2 | tt ramp_us=20 | 10 runs | extracted TIA |
 | Baseline after power-up with reset low (own row) | -10 to 10 mV | 33.4, 33.4 | -757 | ff_hot ramp_us=1 | 10 runs | extracted TIA |
 | Saturation margin, OTA1 (own row) | at least 50 mV | 72.1, 72.1, 72.1 | 60.7 | ss_hot gain_db=12 | 15 runs | extracted TIA |
 | Saturation margin, OTA2 (own row) | at least 50 mV | 64.7, 64.7, 64.7 | 17.6 | ss_hot gain_db=12 | 15 runs | extracted TIA |
@@ -84,7 +84,7 @@ minimum, typical and maximum over the corners, and its curves.
 | N to P skew of a switch drive (own row) | at most 0.25 ns | 0.04 | 0.13 | ss_cold | 5 runs | extracted TIA |
 | Model's band against the transistors' | -10 to 10 % | -0.397 | -0.543 | ff_hot | 5 runs | model and extracted |
 | Model's upper -3 dB point at 18 dB (own row) | at least 16 MHz | 58.3 | 40.9 | ss_cold | 5 runs | model |
-| SNR at full scale, 18 dB (stretch) | at least 44 dB | 46.7 | 44.5 | ss_hot | 5 runs | model |
+| SNR at full scale, 18 dB (stretch) | at least 44 dB | 46.9 | 45.7 | ss_hot | 5 runs | model |
 | Logic testbench failures | 0 | 0 | 0 | | 1 run | Icarus, RTL |
 | Outputs unknown after reset | 0 | 0 | 0 | | 1 run | Icarus, RTL |
 | Routing violations of the logic | 0 | 0 | 0 | | 1 run | OpenROAD |
@@ -195,35 +195,44 @@ installed on the build machine, and numpy and pytest from PyPI, which the Makefi
 `.ci/run` installs the packages it uses and calls `make check`.
 
 The whole of `.ci/run` aims at 60 CPU-minutes (user plus sys), so that a 2-core machine finishes
-it well within CI's 120-minute limit. That aim is not met. A complete `.ci/run` of commit 7af73c1
-in a clean clone (2026-12-20) took 18 minutes on 8 cores and 95 CPU-minutes (91.6 user, 3.2 sys),
-about 48 minutes on 2 cores, against 141 CPU-minutes for commit d79efde. A later `.ci/run` of
-commit 54c644c, whose circuits and benches are the same and which had the machine to itself,
-took 14 minutes and 89 CPU-minutes (85.8 user, 3.1 sys). The split below is each
-part's share of the run times added up. Other simulations shared the machine during that run, so
-the runs' times add up to more than the CPU time, and only the shares are given.
+it well within CI's 120-minute limit. That aim is not met. A complete `.ci/run` of commit 1b43c48
+in a clean clone, held to two cores (`taskset -c 0,1`, 2026-12-20), took 41 minutes and 80.6
+CPU-minutes (77.4 user, 3.2 sys). The same run of commit 59a4026, started beside it on two other
+cores, took 47 minutes and 90.5 CPU-minutes, so the bench changes since took about a tenth off.
+
+CPU time on this machine depends on how many runs share it: the same deck took 12.6 s of CPU
+alone and 19.3 s with eight copies running, and `.ci/run` of 59a4026 on all eight cores took
+77.7 CPU-minutes in one run, while that of 2b028d1, cheaper by the measures above, took 98.4 in
+another an hour later. Figures are therefore compared only between runs made side by side.
+
+The split below is each part's share of the two-core run of 1b43c48, from the time each run took
+(two at a time on two cores, so a run's time is about its CPU time).
 
 | Part | Runs | Share (%) |
 |---|---|---|
-| ac18 | 205 | 27 |
-| powerup | 10 | 16 |
-| settle | 15 | 7 |
+| ac18 | 205 | 25 |
+| powerup | 10 | 11 |
+| settle | 15 | 8 |
 | loops | 20 | 6 |
-| model | 5 | 6 |
 | echo | 15 | 6 |
-| burst | 5 | 6 |
 | overload | 5 | 5 |
-| startup | 10 | 4 |
+| startup | 10 | 5 |
+| model | 5 | 4 |
+| burst | 5 | 4 |
 | thd6 | 5 | 3 |
 | release | 5 | 2 |
 | flow | 1 | 2 |
-| test1m, noise18, headroom, power, psrr18, logic | 42 | 4 |
-| faults (their benches again at every corner) | 36 | 8 |
-| tia.toml, tests, synthesis, model build and layout | | under 2 |
+| test1m, noise18, headroom, power, psrr18, logic | 42 | 5 |
+| faults (their benches again at every corner) | 36 | 14 |
+| tia.toml, tests, synthesis, model build and layout | | 3 |
 
-The extracted TIA makes every chain run about 1.8 times as costly as its schematic would, and the
-mismatch row of ac18 alone runs 200 of those. doc/ci_cost.md records what was made cheaper, the
-evidence that no figure moved, and what was tried and dropped.
+What is left is mostly fixed cost of the design and the kit. Every run spends about 3 s reading
+the deck, almost all of it expanding the kit's device subcircuits for some 1,300 instances, 255 of
+them the extracted TIA's fingers; with about 420 runs that alone is about a quarter of the total.
+Each transient bench solves its DC point with reset high through gmin stepping (about 4 s), and
+each DC point with the guesses pays about 45 ms an iteration for them. doc/ci_cost.md records
+what was made cheaper, the evidence that no figure moved by more than its resolution or, where
+one did, why, what was tried and dropped, and where the CPU goes.
 
 ## Longer sweeps
 

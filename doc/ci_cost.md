@@ -220,3 +220,153 @@ brings 259 devices into every chain run against 43 in its schematic. The echo be
 18 dB spent 16.0 s in analysis with the schematic TIA and 29.0 s with the extracted one, over
 1,071 and 1,077 time points. A drawing with wider fingers and half as many devices took a fifth off that
 run but broke settling (doc/failures.md), so the first drawing stays and this cost remains.
+
+## Where a chain run spends its CPU
+
+Each figure below is one ngspice run of a deck from the sign-off run of commit 59a4026, repeated
+by hand with `rusage` in its control section (2026-12-20, extracted TIA).
+
+- Reading the deck. Every run spends 2.5 to 3.8 s before its first analysis, almost all of it
+  expanding the kit's device subcircuits for about 1,300 instances (670 transistors, of which 255
+  are the extracted TIA's fingers, and the resistors and MIM capacitors). The kit's header alone
+  reads in 0.2 s, and the chain with the TIA's schematic in place of its extraction in 2.65 s
+  against 3.8 s.
+- A Newton iteration. Loading the matrix takes about 2.2 ms an iteration in a transient
+  (3,713 equations). In a DC point that holds the 128 guesses of benches/dcpoint.spice it takes
+  about 47 ms, because ngspice clears the row of each guessed node with a pass over every
+  equation at every iteration that holds the guesses (CKTload and ZeroNoncurRow in ngspice's
+  cktload.c). The guesses still pay: the DC points that hold them converge in 25 to 90
+  iterations, against 1,100 to 4,700 through gmin stepping without them.
+- The DC point of a transient bench. With KLU, ngspice does not apply the guesses, and the chain
+  with reset high reaches its DC point only through dynamic gmin stepping, about 1,300 iterations
+  and 4 s, in each of the 65 or so transient runs. A larger iteration limit (itl1 of 300 and
+  1,000) did not let direct iteration converge, source stepping took 2,648 iterations, and no
+  single group of guesses (bias, logic, TIA, PGA, S2D, FVF or the block outputs) was enough on its
+  own with Sparse.
+- The measurement. NumPy's OpenBLAS started a thread for each of the eight cores at every import,
+  so each `python3 -m measure` took 1.3 s of CPU, about as much as the AC sweep it reads.
+- Sharing the machine. The same echo deck took 12.6 s of CPU alone, 15.5 s with four copies
+  running and 19.3 s with eight on this 8-core virtual machine, and the same sign-off took 77.7
+  CPU-minutes in one `.ci/run` and a quarter more in another an hour later with the benches made
+  cheaper in between. CPU figures in this file are therefore compared only within one run or
+  between runs made side by side.
+
+## Step limits, the model's noise deck and one BLAS thread
+
+| Bench | Before | After | Why it is enough |
+|---|---|---|---|
+| powerup | step limit 5 ns on the ramp run, 2 ns on the reference run | ramp_us x 5 ns on the ramp run (5 and 100 ns), 10 ns on the reference run | with the 20 us ramp the ramp run took 6,474 steps, the step limit's own minimum over 28.6 us being 5,720; at 100 ns it takes about 1,770, and from the reset pulse on the truncation error sets the steps. The reference run went from 2,239 to about 850 steps |
+| echo | step limit 2 ns | 10 ns | the truncation error already set most steps (1,077 steps at 2 ns, 778 at 10 ns, at tt and 18 dB) |
+| burst | step limit 2 ns | 5 ns | runs at 1 ns put the 5 ns figure nearer than the 2 ns one (below) |
+| release | reset falls at 50 ns, run to 200 ns | falls at 10 ns, run to 160 ns | the same 149 ns after the fall; the run starts from the DC point with reset high, and every figure read the same to its last digit at tt and sf_cold |
+| model bench, noise deck | no latch hold | benches/hold.spice and the gate check, as noise18 has | the DC point took 4,700 iterations through gmin stepping (27 s at tt) with the mode latches free; held, it converges directly (4 s) |
+| measure and model packages | OpenBLAS thread count by core | one thread, set before NumPy is imported | 1.3 s to 0.3 s of CPU a measurement |
+
+Burst's baseline shift against its step limit, in mV:
+
+| Corner | 1 ns | 2 ns (before) | 5 ns (after) | 10 ns |
+|---|---|---|---|---|
+| ss_cold | -7.284 | -7.389 | -7.245 | -7.215 |
+| ff_hot | -1.003 | -1.394 | -1.152 | |
+| tt | | -2.872 | -2.846 | -2.827 |
+
+The 2 ns figure was itself 0.1 to 0.4 mV from the 1 ns one, more than the 0.1 mV to which the
+README gives it; the 5 ns figure is nearer.
+
+The model's noise deck now solves the same DC point as noise18. Before, with the latches free, it
+fitted a noise density 1.8% (tt) to 15% (ss_hot) above the one noise18 integrates: 1.288 and
+1.456 pA/rtHz against 4.90 and 4.92 nA over 15 MHz. It now reads 1.265 and 1.270 pA/rtHz, which
+integrate to noise18's figures, and snr18 rose by up to 1.2 dB (ss_hot).
+
+Tried and dropped, each at tt and at the worst corner of its figure:
+
+- settle at 5 ns moved the 18 dB figure at tt from 285.6 to 286.9 ns; runs at 1 ns agreed with
+  the 2 ns figures within 0.11 ns at tt, ff_hot and sf_cold, so 2 ns stays. A truncation-error
+  tolerance of 1 or 2 (trtol) with a 10 or 20 ns limit moved it by 1 to 2 ns and saved nothing.
+- thd6 at 5 ns read -53.6 dBc at tt against -57.5.
+- startup at 100 ns moved startup_time at tt with the 20 us ramp by 0.1 us.
+- overload at 5 ns moved gain_change_db at ss_hot from -0.0043 to -0.0060 dB, where a run at
+  1 ns gave -0.0043, so 2 ns stays.
+- The model bench's overload run at 10 ns read the same swing and saved nothing: the clipped
+  output sets the steps.
+- Fewer guesses: leaving out the bias divider, the bias cell's and FVF's inner nets and the
+  branch bias lines (94 of 128 guesses) kept the iteration count of seven test decks, but noise18
+  at sf_cold then solved another state and read 942,429 nA. The full list stays.
+- Device bypass (bypass=1) saved nothing measurable.
+
+## Figures before and after the second pass
+
+The table compares the sign-off run of commit 59a4026 (`.ci/run`, 8 cores) with the two-core
+`.ci/run` of commit 1b43c48 (2026-12-20), every row, corner, gain and sample, on the same circuits
+(schematic blocks and the extracted TIA). The resolution is the last digit that the README gives.
+
+| Row | Runs | Largest change | Where | Before | After | Resolution |
+|---|---|---|---|---|---|---|
+| bw_low18 | 5 | +0 MHz | tt | 0.00199695 | 0.00199695 | 0.0001 MHz |
+| bw_high18 | 5 | +0 MHz | tt | 58.5733 | 58.5733 | 0.1 MHz |
+| bw18_mismatch | 2 | +0  | ss_cold, mean of 100 samples | 1 | 1 | 0.01  |
+| noise18 | 5 | +0 nA | tt | 4.90072 | 4.90072 | 0.01 nA |
+| thd6 | 5 | +0 dBc | tt | -57.5268 | -57.5268 | 0.1 dBc |
+| power | 1 | +0 mW | tt | 3.90071 | 3.90071 | 0.01 mW |
+| test_gain | 15 | +0 dB | tt gain_db=6 | 0.0209567 | 0.0209567 | 0.01 dB |
+| settle | 15 | +0 ns | tt gain_db=6 | 77.7939 | 77.7939 | 1 ns |
+| function_typical | 3 | -0.00267 dB | tt gain_db=6 | 0.0703466 | 0.0676745 | 0.01 dB |
+| function | 15 | -0.00339 dB | ff_hot gain_db=18 | -1.12517 | -1.12856 | 0.01 dB |
+| pm_tia | 5 | +0 deg | tt | 60.3884 | 60.3884 | 0.1 deg |
+| pm_fvf | 5 | +0 deg | tt | 64.6078 | 64.6078 | 0.1 deg |
+| pm_pga | 15 | +0 deg | tt gain_db=6 | 78.3373 | 78.3373 | 0.1 deg |
+| pm_s2d | 5 | +0 deg | tt | 62.4676 | 62.4676 | 0.1 deg |
+| pm_cmfb | 5 | +0 deg | tt | 61.0721 | 61.0721 | 0.1 deg |
+| startup_current | 10 | +0 mA | tt ramp_us=1 | 2.16598 | 2.16598 | 0.01 mA |
+| startup_time | 10 | +0 us | tt ramp_us=1 | 5.0485 | 5.0485 | 0.1 us |
+| model_bw | 5 | +0 % | tt | -0.397088 | -0.397088 | 0.001 % |
+| snr18 | 5 | +1.19 dB | ss_hot | 44.5417 | 45.7342 | 0.1 dB |
+| logic_bench | 1 | +0  | tt | 0 | 0 | 1  |
+| logic_reset | 1 | +0  | tt | 0 | 0 | 1  |
+| flow_routing | 1 | +0  | tt | 0 | 0 | 1  |
+| setup_slow | 1 | +0 ns | tt | 1.12 | 1.12 | 0.01 ns |
+| hold_slow | 1 | +0 ns | tt | 3.883 | 3.883 | 0.01 ns |
+| setup_fast | 1 | +0 ns | tt | 1.647 | 1.647 | 0.01 ns |
+| hold_fast | 1 | +0 ns | tt | 0.609 | 0.609 | 0.001 ns |
+| baseline_shift | 5 | +0.242 mV | ff_hot | -1.39369 | -1.15155 | 0.1 mV |
+| gain18_mismatch | 200 | +0 kOhm | ss_cold sample 1 | 358.116 | 358.116 | 0.1 kOhm |
+| model_band18 | 5 | +0 MHz | tt | 58.3407 | 58.3407 | 0.1 MHz |
+| psrr18 | 5 | +0 dB | tt | -18.3758 | -18.3758 | 0.1 dB |
+| overload_baseline | 5 | +0 mV | tt | -396.586 | -396.586 | 1 mV |
+| overload_gain | 5 | +0 dB | tt | -0.00428605 | -0.00428605 | 0.001 dB |
+| powerup_gain | 10 | -0.308 dB | ff_hot ramp_us=20 | -61.4842 | -61.7923 | 0.1 dB |
+| powerup_baseline | 10 | +0.625 mV | ff_hot ramp_us=20 | 26.8461 | 27.4709 | 0.1 mV |
+| release_gap | 5 | +0 ns | tt | 32.8158 | 32.8158 | 0.1 ns |
+| switch_skew | 5 | -3e-07 ns | ff_hot | 0.0810099 | 0.0810096 | 0.01 ns |
+| headroom_tia | 15 | +0 mV | tt gain_db=6 | 72.1048 | 72.1048 | 0.1 mV |
+| headroom_pga | 15 | +0 mV | tt gain_db=6 | 64.719 | 64.719 | 0.1 mV |
+| headroom_s2d | 15 | +0 mV | tt gain_db=6 | 166.811 | 166.811 | 1 mV |
+
+Four rows moved by more than their resolution, each for a reason given above:
+
+- baseline_shift, by 0.24 mV at ff_hot and 0.14 mV at ss_cold: burst's 5 ns step, whose figure lies
+  nearer the 1 ns runs than the old 2 ns one did.
+- snr18, by up to 1.2 dB at ss_hot: the model's noise deck now solves noise18's DC point, so the
+  noise it fits integrates to noise18's figure, where before it read up to 15% high.
+- powerup_gain and powerup_baseline, by up to 0.31 dB and 0.62 mV with the 20 us ramp at ff_hot:
+  the chain is dead after the pulse at every corner (-12.8 to -82.2 dB against a limit of -1 dB),
+  its state there depends on the step, and both rows are open (signoff/pending). The reference
+  runs, whose chain works, moved by 0.002 dB.
+
+The same two-core runs, started side by side, took 90.5 CPU-minutes for 59a4026 and 80.6 for
+1b43c48; by bench, the power-up runs went from 938 to 539 s, the model bench from 230 to 179 s,
+burst from 266 to 176 s, echo from 347 to 301 s and release from 120 to 106 s.
+
+## Where the 60-minute aim stands
+
+On two cores the sign-off now takes about 81 CPU-minutes. By the costs above, a floor for the
+present benches is close to that: about 420 simulator runs at about 3 s each of reading (21
+minutes), about 65 transient DC points with reset high through gmin stepping (4 to 5 minutes),
+the transient analyses themselves (about 25 minutes, bound by the truncation error or by step
+limits that the figures need), the DC points and sweeps of the small-signal benches (about 11
+minutes), the planted faults' runs (about 11 minutes) and the flow, tests and layout (about 4
+minutes). Reaching 60 would need a fifth less work per run or fewer runs. The largest single
+lever is the extracted TIA, a third of the transistors in every run: a drawing with half as many
+fingers took a fifth off a chain run, but it moved the TIA's settling (doc/failures.md), and the
+cause was not found. Neither the runs that the specification sets (rows, corners, gains and
+mismatch samples) nor the planted faults were cut.

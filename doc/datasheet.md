@@ -47,7 +47,7 @@ does not bring the chain into normal operation (the power-up rows in signoff/pen
 
 <!-- characteristics: written by doc/datasheet.py, do not edit by hand -->
 
-Over the five corners unless noted, from the sign-off run of 2026-12-20, commit 7af73c1. The TIA is simulated from its
+Over the five corners unless noted, from the sign-off run of 2026-12-20, commit 1b43c48. The TIA is simulated from its
 extracted layout and every other block from its schematic; the last two rows come from the
 model fitted at each corner.
 
@@ -64,9 +64,9 @@ model fitted at each corner.
 | Echo gain error | -1.13 | -0.11 to 0.07 | 1.27 | dB |
 | Start-up time | 0.95 | 1.20 to 5.05 | 7.16 | us |
 | Supply rejection, 18 dB | -18.7 | -18.4 | -18.0 | dB |
-| Baseline shift after a full-scale burst | -7.4 | -2.9 | -1.4 | mV |
+| Baseline shift after a full-scale burst | -7.2 | -2.8 | -1.2 | mV |
 | Model bandwidth error | -0.54 | -0.40 | -0.27 | % |
-| SNR at full scale, model | 44.5 | 46.7 | 47.0 | dB |
+| SNR at full scale, model | 45.7 | 46.9 | 47.0 | dB |
 
 <!-- end of characteristics -->
 
