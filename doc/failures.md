@@ -312,6 +312,13 @@ the single devices left wide it read 387 ns, so most of the error comes from the
 rest from the wider single devices. Which parasitic of the new arrays causes the offset was not
 looked into. The first drawing stays.
 
+Read again from the history of the repository: both settle readings were made while OTA2 carried
+the copy of its signal gate's network on the reference gate (the third supply-rejection attempt),
+which was taken out later, and the 286 ns they were compared with was read without it. The
+387 ns of the drawing with the arrays put back may therefore belong to that OTA2 change rather
+than to the wider single devices; no run has separated the two. The arrays' own effect (387 to
+1,608 ns) stands.
+
 ## Long channel tracks on the first TIA layout
 
 The first layout joined every net used by both device rows, and every port, left of the rows.
