@@ -367,6 +367,7 @@ limits that the figures need), the DC points and sweeps of the small-signal benc
 minutes), the planted faults' runs (about 11 minutes) and the flow, tests and layout (about 4
 minutes). Reaching 60 would need a fifth less work per run or fewer runs. The largest single
 lever is the extracted TIA, a third of the transistors in every run: a drawing with half as many
-fingers took a fifth off a chain run, but it moved the TIA's settling (doc/failures.md), and the
-cause was not found. Neither the runs that the specification sets (rows, corners, gains and
+fingers took a fifth off a chain run, but it broke the chain's settling (doc/failures.md): its
+channel tracks put the reset drives' edges on one of OTA1's floating gates, and with that moved,
+settling still missed by the chain's own narrow margin (about 1 mV of drift against a 2 mV band). Neither the runs that the specification sets (rows, corners, gains and
 mismatch samples) nor the planted faults were cut.

@@ -309,15 +309,31 @@ LVS passed, the echo run at tt took a fifth less CPU, and pm_tia rose from 47.7 
 at ff_hot. Settle at tt and 18 dB, though, read 1,608 ns against 286 ns: the differential output
 came out of reset 70 mV off and drifted another 10 mV over 2 us. With the arrays put back and
 the single devices left wide it read 387 ns, so most of the error comes from the arrays and the
-rest from the wider single devices. Which parasitic of the new arrays causes the offset was not
-looked into. The first drawing stays.
+rest from the wider single devices. Which parasitic of the new arrays caused the offset was not
+looked into at the time (see below). The first drawing stays.
 
-Read again from the history of the repository: both settle readings were made while OTA2 carried
-the copy of its signal gate's network on the reference gate (the third supply-rejection attempt),
-which was taken out later, and the 286 ns they were compared with was read without it. The
-387 ns of the drawing with the arrays put back may therefore belong to that OTA2 change rather
-than to the wider single devices; no run has separated the two. The arrays' own effect (387 to
-1,608 ns) stands.
+Those settle readings were made while OTA2 carried the copy of its signal gate's network on the
+reference gate (the third supply-rejection attempt). The wide drawing was therefore run again on
+today's OTA2 (2026-12-20, layout/tia.tcl and circuits/tia.spice of commit 58bef8c, settle bench):
+1,607 ns at tt and 18 dB, 969 ns at 12 dB, so the OTA2 change was not the cause. Whether the
+387 ns of the arrays-back drawing came from the wider single devices or from that change was not
+run again.
+
+The cause, from the node voltages at release and the extracted couplings: in both drawings the
+channel tracks of the reset drives run beside ngate_cm, the floating gate of OTA1's reference N
+device, tia_rst in the lower channel and tia_rst_b in the upper one. In the first drawing the
+two couplings are 19 and 17 fF and their opposite edges nearly cancel; in the wide one the upper
+track overlaps less (16 against 4 fF), and at release ngate_cm fell 15 mV and ngate_in 11 mV,
+against 2.5 and 1.8 mV. The 4.6 mV between the two gates moved the TIA output by 10 mV after the
+PGA had been released, and the PGA held 70 mV of it on its input capacitors. With both floating
+gates moved between quiet tracks in both channels (the track order of the wide drawing, not
+kept), the drive couplings fell under 3 fF, the gates moved by 2.6 and 3.6 mV, and settle read
+838 ns at tt and 18 dB and 1,391 ns at ff_hot: better, still failing. What is left is the chain's own margin. In
+the first drawing, too, the output drifts by about 1.2 mV between 300 ns and 2 us while the
+charge left on the PGA's input decays, against a band of 2 mV; the wide drawing's release step,
+of the opposite sign, leaves a drift of about 3 mV. The same margin shows in the mismatch sweep
+of settle (17 of 100 samples over 400 ns at ss_cold). A cheaper TIA drawing thus needs the
+release to leave less charge on the PGA, or a drawing whose release step matches the first one's.
 
 ## Long channel tracks on the first TIA layout
 
