@@ -1,28 +1,28 @@
 * Starting guesses for the chain's DC points, written by benches/dcpoint.py; do not edit.
 * Solved with the extracted TIA at ss_cold for 1.62 V, tt for 1.8 V, ff_hot for 1.98 V.
 * A deck that includes it sets reset_on to the reset level of its DC point.
-.nodeset v(in)={reset_on ? (vdd < 1.71 ? 7.290682e-01 : vdd < 1.89 ? 8.099666e-01 : 8.909122e-01) : (vdd < 1.71 ? 7.290780e-01 : vdd < 1.89 ? 8.099766e-01 : 8.909136e-01)}
+.nodeset v(in)={reset_on ? (vdd < 1.71 ? 7.290354e-01 : vdd < 1.89 ? 8.099352e-01 : 8.908706e-01) : (vdd < 1.71 ? 7.290452e-01 : vdd < 1.89 ? 8.099451e-01 : 8.908721e-01)}
 .nodeset v(outn)={reset_on ? (vdd < 1.71 ? 8.193689e-01 : vdd < 1.89 ? 9.024045e-01 : 9.811803e-01) : (vdd < 1.71 ? 8.193776e-01 : vdd < 1.89 ? 9.024001e-01 : 9.811669e-01)}
 .nodeset v(outp)={reset_on ? (vdd < 1.71 ? 8.193689e-01 : vdd < 1.89 ? 9.024045e-01 : 9.811803e-01) : (vdd < 1.71 ? 8.193776e-01 : vdd < 1.89 ? 9.024001e-01 : 9.811669e-01)}
-.nodeset v(xboard.xbvd.m1)={reset_on ? (vdd < 1.71 ? 7.290682e-01 : vdd < 1.89 ? 8.099666e-01 : 8.909122e-01) : (vdd < 1.71 ? 7.290780e-01 : vdd < 1.89 ? 8.099766e-01 : 8.909136e-01)}
-.nodeset v(xboard.xbvd.m2)={reset_on ? (vdd < 1.71 ? 7.290682e-01 : vdd < 1.89 ? 8.099666e-01 : 8.909122e-01) : (vdd < 1.71 ? 7.290780e-01 : vdd < 1.89 ? 8.099766e-01 : 8.909136e-01)}
+.nodeset v(xboard.xbvd.m1)={reset_on ? (vdd < 1.71 ? 7.290354e-01 : vdd < 1.89 ? 8.099352e-01 : 8.908706e-01) : (vdd < 1.71 ? 7.290452e-01 : vdd < 1.89 ? 8.099451e-01 : 8.908721e-01)}
+.nodeset v(xboard.xbvd.m2)={reset_on ? (vdd < 1.71 ? 7.290354e-01 : vdd < 1.89 ? 8.099352e-01 : 8.908706e-01) : (vdd < 1.71 ? 7.290452e-01 : vdd < 1.89 ? 8.099451e-01 : 8.908721e-01)}
 .nodeset v(xboard.xchip.cm_i)={reset_on ? (vdd < 1.71 ? 4.928679e-01 : vdd < 1.89 ? 7.160608e-01 : 9.563017e-01) : (vdd < 1.71 ? 4.928659e-01 : vdd < 1.89 ? 7.160618e-01 : 9.563047e-01)}
 .nodeset v(xboard.xchip.cm_o)={reset_on ? (vdd < 1.71 ? 4.928679e-01 : vdd < 1.89 ? 7.160608e-01 : 9.563017e-01) : (vdd < 1.71 ? 4.928659e-01 : vdd < 1.89 ? 7.160618e-01 : 9.563047e-01)}
-.nodeset v(xboard.xchip.fvf_i)={reset_on ? (vdd < 1.71 ? 5.226833e-01 : vdd < 1.89 ? 5.026190e-01 : 4.773575e-01) : (vdd < 1.71 ? 5.226820e-01 : vdd < 1.89 ? 5.026180e-01 : 4.773569e-01)}
-.nodeset v(xboard.xchip.fvf_o)={reset_on ? (vdd < 1.71 ? 5.226833e-01 : vdd < 1.89 ? 5.026190e-01 : 4.773575e-01) : (vdd < 1.71 ? 5.226820e-01 : vdd < 1.89 ? 5.026180e-01 : 4.773569e-01)}
+.nodeset v(xboard.xchip.fvf_i)={reset_on ? (vdd < 1.71 ? 5.226850e-01 : vdd < 1.89 ? 5.026203e-01 : 4.773591e-01) : (vdd < 1.71 ? 5.226838e-01 : vdd < 1.89 ? 5.026193e-01 : 4.773585e-01)}
+.nodeset v(xboard.xchip.fvf_o)={reset_on ? (vdd < 1.71 ? 5.226850e-01 : vdd < 1.89 ? 5.026203e-01 : 4.773591e-01) : (vdd < 1.71 ? 5.226838e-01 : vdd < 1.89 ? 5.026193e-01 : 4.773585e-01)}
 .nodeset v(xboard.xchip.pga_i)={reset_on ? (vdd < 1.71 ? 7.290083e-01 : vdd < 1.89 ? 8.099388e-01 : 8.908074e-01) : (vdd < 1.71 ? 7.289178e-01 : vdd < 1.89 ? 8.098850e-01 : 8.907360e-01)}
 .nodeset v(xboard.xchip.pga_o)={reset_on ? (vdd < 1.71 ? 7.290083e-01 : vdd < 1.89 ? 8.099388e-01 : 8.908074e-01) : (vdd < 1.71 ? 7.289178e-01 : vdd < 1.89 ? 8.098850e-01 : 8.907360e-01)}
 .nodeset v(xboard.xchip.s2d_n)={reset_on ? (vdd < 1.71 ? 8.193689e-01 : vdd < 1.89 ? 9.024045e-01 : 9.811803e-01) : (vdd < 1.71 ? 8.193776e-01 : vdd < 1.89 ? 9.024001e-01 : 9.811669e-01)}
 .nodeset v(xboard.xchip.s2d_p)={reset_on ? (vdd < 1.71 ? 8.193689e-01 : vdd < 1.89 ? 9.024045e-01 : 9.811803e-01) : (vdd < 1.71 ? 8.193776e-01 : vdd < 1.89 ? 9.024001e-01 : 9.811669e-01)}
-.nodeset v(xboard.xchip.tia_i)={reset_on ? (vdd < 1.71 ? 7.290682e-01 : vdd < 1.89 ? 8.099666e-01 : 8.909122e-01) : (vdd < 1.71 ? 7.290778e-01 : vdd < 1.89 ? 8.099763e-01 : 8.909135e-01)}
-.nodeset v(xboard.xchip.tia_o)={reset_on ? (vdd < 1.71 ? 7.290682e-01 : vdd < 1.89 ? 8.099666e-01 : 8.909122e-01) : (vdd < 1.71 ? 7.290778e-01 : vdd < 1.89 ? 8.099763e-01 : 8.909135e-01)}
-.nodeset v(xboard.xchip.xcore.fvf_out)={reset_on ? (vdd < 1.71 ? 1.210758e+00 : vdd < 1.89 ? 1.147877e+00 : 1.062194e+00) : (vdd < 1.71 ? 1.210767e+00 : vdd < 1.89 ? 1.147886e+00 : 1.062195e+00)}
+.nodeset v(xboard.xchip.tia_i)={reset_on ? (vdd < 1.71 ? 7.290354e-01 : vdd < 1.89 ? 8.099352e-01 : 8.908706e-01) : (vdd < 1.71 ? 7.290450e-01 : vdd < 1.89 ? 8.099449e-01 : 8.908719e-01)}
+.nodeset v(xboard.xchip.tia_o)={reset_on ? (vdd < 1.71 ? 7.290354e-01 : vdd < 1.89 ? 8.099352e-01 : 8.908706e-01) : (vdd < 1.71 ? 7.290450e-01 : vdd < 1.89 ? 8.099449e-01 : 8.908719e-01)}
+.nodeset v(xboard.xchip.xcore.fvf_out)={reset_on ? (vdd < 1.71 ? 1.210726e+00 : vdd < 1.89 ? 1.147846e+00 : 1.062153e+00) : (vdd < 1.71 ? 1.210734e+00 : vdd < 1.89 ? 1.147855e+00 : 1.062153e+00)}
 .nodeset v(xboard.xchip.xcore.ib_fvf)={reset_on ? (vdd < 1.71 ? 6.811325e-01 : vdd < 1.89 ? 6.675789e-01 : 6.578144e-01) : (vdd < 1.71 ? 6.811325e-01 : vdd < 1.89 ? 6.675789e-01 : 6.578144e-01)}
 .nodeset v(xboard.xchip.xcore.ib_pga)={reset_on ? (vdd < 1.71 ? 7.827753e-01 : vdd < 1.89 ? 7.781455e-01 : 7.866411e-01) : (vdd < 1.71 ? 7.827753e-01 : vdd < 1.89 ? 7.781455e-01 : 7.866411e-01)}
 .nodeset v(xboard.xchip.xcore.ib_s2d)={reset_on ? (vdd < 1.71 ? 6.698027e-01 : vdd < 1.89 ? 6.528160e-01 : 6.368025e-01) : (vdd < 1.71 ? 6.698027e-01 : vdd < 1.89 ? 6.528160e-01 : 6.368025e-01)}
 .nodeset v(xboard.xchip.xcore.ib_tia)={reset_on ? (vdd < 1.71 ? 7.533481e-01 : vdd < 1.89 ? 7.494253e-01 : 7.575444e-01) : (vdd < 1.71 ? 7.533481e-01 : vdd < 1.89 ? 7.494253e-01 : 7.575444e-01)}
 .nodeset v(xboard.xchip.xcore.pga_rst)={reset_on ? (vdd < 1.71 ? 1.620000e+00 : vdd < 1.89 ? 1.800000e+00 : 1.980000e+00) : (vdd < 1.71 ? 3.271326e-09 : vdd < 1.89 ? 4.672139e-09 : 3.588155e-08)}
-.nodeset v(xboard.xchip.xcore.pga_rst_b)={reset_on ? (vdd < 1.71 ? 1.635663e-09 : vdd < 1.89 ? 2.335761e-09 : 5.399833e-09) : (vdd < 1.71 ? 1.620000e+00 : vdd < 1.89 ? 1.800000e+00 : 1.980000e+00)}
+.nodeset v(xboard.xchip.xcore.pga_rst_b)={reset_on ? (vdd < 1.71 ? 1.635663e-09 : vdd < 1.89 ? 2.335761e-09 : 5.399832e-09) : (vdd < 1.71 ? 1.620000e+00 : vdd < 1.89 ? 1.800000e+00 : 1.980000e+00)}
 .nodeset v(xboard.xchip.xcore.s2d_late)={reset_on ? (vdd < 1.71 ? 1.620000e+00 : vdd < 1.89 ? 1.800000e+00 : 1.980000e+00) : (vdd < 1.71 ? 3.747659e-09 : vdd < 1.89 ? 3.927385e-07 : 4.228370e-05)}
 .nodeset v(xboard.xchip.xcore.s2d_rst)={reset_on ? (vdd < 1.71 ? 1.620000e+00 : vdd < 1.89 ? 1.800000e+00 : 1.980000e+00) : (vdd < 1.71 ? 3.271326e-09 : vdd < 1.89 ? 4.672139e-09 : 3.588155e-08)}
 .nodeset v(xboard.xchip.xcore.s2d_rst_b)={reset_on ? (vdd < 1.71 ? 1.635663e-09 : vdd < 1.89 ? 2.335761e-09 : 5.399832e-09) : (vdd < 1.71 ? 1.620000e+00 : vdd < 1.89 ? 1.800000e+00 : 1.980000e+00)}
@@ -32,7 +32,7 @@
 .nodeset v(xboard.xchip.xcore.sel6_b)={(gain_db > 0) && (gain_db < 9) ? 0 : vdd}
 .nodeset v(xboard.xchip.xcore.tia_late)={reset_on ? (vdd < 1.71 ? 1.620000e+00 : vdd < 1.89 ? 1.800000e+00 : 1.980000e+00) : (vdd < 1.71 ? 3.747659e-09 : vdd < 1.89 ? 3.927385e-07 : 4.228370e-05)}
 .nodeset v(xboard.xchip.xcore.tia_rst)={reset_on ? (vdd < 1.71 ? 1.620000e+00 : vdd < 1.89 ? 1.800000e+00 : 1.980000e+00) : (vdd < 1.71 ? 3.271326e-09 : vdd < 1.89 ? 4.672139e-09 : 3.588148e-08)}
-.nodeset v(xboard.xchip.xcore.tia_rst_b)={reset_on ? (vdd < 1.71 ? 1.635663e-09 : vdd < 1.89 ? 2.335760e-09 : 5.399832e-09) : (vdd < 1.71 ? 1.620000e+00 : vdd < 1.89 ? 1.800000e+00 : 1.980000e+00)}
+.nodeset v(xboard.xchip.xcore.tia_rst_b)={reset_on ? (vdd < 1.71 ? 1.635663e-09 : vdd < 1.89 ? 2.335761e-09 : 5.399831e-09) : (vdd < 1.71 ? 1.620000e+00 : vdd < 1.89 ? 1.800000e+00 : 1.980000e+00)}
 .nodeset v(xboard.xchip.xcore.vbln)={reset_on ? (vdd < 1.71 ? 7.630609e-01 : vdd < 1.89 ? 7.492219e-01 : 7.423983e-01) : (vdd < 1.71 ? 7.630609e-01 : vdd < 1.89 ? 7.492219e-01 : 7.423983e-01)}
 .nodeset v(xboard.xchip.xcore.vblp)={reset_on ? (vdd < 1.71 ? 3.511137e-01 : vdd < 1.89 ? 5.070436e-01 : 6.481420e-01) : (vdd < 1.71 ? 3.511137e-01 : vdd < 1.89 ? 5.070436e-01 : 6.481420e-01)}
 .nodeset v(xboard.xchip.xcore.vcm_ref)={reset_on ? (vdd < 1.71 ? 7.290000e-01 : vdd < 1.89 ? 8.100000e-01 : 8.910000e-01) : (vdd < 1.71 ? 7.290098e-01 : vdd < 1.89 ? 8.100100e-01 : 8.910015e-01)}
@@ -60,12 +60,12 @@
 .nodeset v(xboard.xchip.xcore.xbias.vd9)={reset_on ? (vdd < 1.71 ? 7.290000e-01 : vdd < 1.89 ? 8.100000e-01 : 8.910000e-01) : (vdd < 1.71 ? 7.290000e-01 : vdd < 1.89 ? 8.100000e-01 : 8.910000e-01)}
 .nodeset v(xboard.xchip.xcore.xbias.x)={reset_on ? (vdd < 1.71 ? 1.604935e-02 : vdd < 1.89 ? 2.554863e-02 : 3.388685e-02) : (vdd < 1.71 ? 1.604935e-02 : vdd < 1.89 ? 2.554863e-02 : 3.388685e-02)}
 .nodeset v(xboard.xchip.xcore.xctrl.gain_q_0)={(gain_db > 9) && (gain_db < 15) ? vdd : 0}
-.nodeset v(xboard.xchip.xcore.xfvf.gc)={reset_on ? (vdd < 1.71 ? 4.197515e-01 : vdd < 1.89 ? 4.487517e-01 : 4.521712e-01) : (vdd < 1.71 ? 4.197618e-01 : vdd < 1.89 ? 4.487621e-01 : 4.521734e-01)}
+.nodeset v(xboard.xchip.xcore.xfvf.gc)={reset_on ? (vdd < 1.71 ? 4.197193e-01 : vdd < 1.89 ? 4.487207e-01 : 4.521303e-01) : (vdd < 1.71 ? 4.197295e-01 : vdd < 1.89 ? 4.487311e-01 : 4.521325e-01)}
 .nodeset v(xboard.xchip.xcore.xfvf.ibf)={reset_on ? (vdd < 1.71 ? 6.811325e-01 : vdd < 1.89 ? 6.675789e-01 : 6.578144e-01) : (vdd < 1.71 ? 6.811316e-01 : vdd < 1.89 ? 6.675781e-01 : 6.578136e-01)}
 .nodeset v(xboard.xchip.xcore.xfvf.pb)={reset_on ? (vdd < 1.71 ? 9.736473e-01 : vdd < 1.89 ? 1.265086e+00 : 1.571318e+00) : (vdd < 1.71 ? 9.736482e-01 : vdd < 1.89 ? 1.265087e+00 : 1.571318e+00)}
 .nodeset v(xboard.xchip.xcore.xfvf.pbf)={reset_on ? (vdd < 1.71 ? 9.736473e-01 : vdd < 1.89 ? 1.265086e+00 : 1.571318e+00) : (vdd < 1.71 ? 9.736483e-01 : vdd < 1.89 ? 1.265087e+00 : 1.571319e+00)}
-.nodeset v(xboard.xchip.xcore.xfvf.x)={reset_on ? (vdd < 1.71 ? 1.037940e+00 : vdd < 1.89 ? 9.493941e-01 : 8.210808e-01) : (vdd < 1.71 ? 1.037949e+00 : vdd < 1.89 ? 9.494033e-01 : 8.210821e-01)}
-.nodeset v(xboard.xchip.xcore.xfvf.z)={reset_on ? (vdd < 1.71 ? 5.824754e-01 : vdd < 1.89 ? 5.533358e-01 : 5.233641e-01) : (vdd < 1.71 ? 5.824747e-01 : vdd < 1.89 ? 5.533352e-01 : 5.233636e-01)}
+.nodeset v(xboard.xchip.xcore.xfvf.x)={reset_on ? (vdd < 1.71 ? 1.037909e+00 : vdd < 1.89 ? 9.493641e-01 : 8.210416e-01) : (vdd < 1.71 ? 1.037918e+00 : vdd < 1.89 ? 9.493734e-01 : 8.210429e-01)}
+.nodeset v(xboard.xchip.xcore.xfvf.z)={reset_on ? (vdd < 1.71 ? 5.824754e-01 : vdd < 1.89 ? 5.533358e-01 : 5.233640e-01) : (vdd < 1.71 ? 5.824747e-01 : vdd < 1.89 ? 5.533352e-01 : 5.233635e-01)}
 .nodeset v(xboard.xchip.xcore.xpga.drain_r)={reset_on ? (vdd < 1.71 ? 2.485926e-01 : vdd < 1.89 ? 3.576600e-01 : 4.811477e-01) : (vdd < 1.71 ? 2.486009e-01 : vdd < 1.89 ? 3.576686e-01 : 4.811496e-01)}
 .nodeset v(xboard.xchip.xcore.xpga.drain_s)={reset_on ? (vdd < 1.71 ? 2.484700e-01 : vdd < 1.89 ? 3.585857e-01 : 4.844582e-01) : (vdd < 1.71 ? 2.484622e-01 : vdd < 1.89 ? 3.585660e-01 : 4.844213e-01)}
 .nodeset v(xboard.xchip.xcore.xpga.gate_p)={reset_on ? (vdd < 1.71 ? 5.381333e-01 : vdd < 1.89 ? 7.679966e-01 : 1.017184e+00) : (vdd < 1.71 ? 5.381113e-01 : vdd < 1.89 ? 7.679573e-01 : 1.017132e+00)}
@@ -102,30 +102,30 @@
 .nodeset v(xboard.xchip.xcore.xs2d.xota.zn)={reset_on ? (vdd < 1.71 ? 7.358721e-01 : vdd < 1.89 ? 7.224474e-01 : 7.120300e-01) : (vdd < 1.71 ? 7.358719e-01 : vdd < 1.89 ? 7.224474e-01 : 7.120303e-01)}
 .nodeset v(xboard.xchip.xcore.xs2d.xota.zp)={reset_on ? (vdd < 1.71 ? 7.358721e-01 : vdd < 1.89 ? 7.224474e-01 : 7.120300e-01) : (vdd < 1.71 ? 7.358719e-01 : vdd < 1.89 ? 7.224474e-01 : 7.120303e-01)}
 .nodeset v(xboard.xchip.xcore.xtia.cfloor)={reset_on ? (vdd < 1.71 ? 1.997197e-01 : vdd < 1.89 ? 2.596295e-01 : 3.461306e-01) : (vdd < 1.71 ? 1.997197e-01 : vdd < 1.89 ? 2.596295e-01 : 3.461306e-01)}
-.nodeset v(xboard.xchip.xcore.xtia.comp)={reset_on ? (vdd < 1.71 ? 7.290682e-01 : vdd < 1.89 ? 8.099666e-01 : 8.909122e-01) : (vdd < 1.71 ? 7.290778e-01 : vdd < 1.89 ? 8.099763e-01 : 8.909135e-01)}
-.nodeset v(xboard.xchip.xcore.xtia.comp_reset)={reset_on ? (vdd < 1.71 ? 7.290682e-01 : vdd < 1.89 ? 8.099666e-01 : 8.909122e-01) : (vdd < 1.71 ? 1.080001e+00 : vdd < 1.89 ? 1.199068e+00 : 1.217545e+00)}
-.nodeset v(xboard.xchip.xcore.xtia.first)={reset_on ? (vdd < 1.71 ? 6.633445e-01 : vdd < 1.89 ? 6.530645e-01 : 6.585383e-01) : (vdd < 1.71 ? 6.633443e-01 : vdd < 1.89 ? 6.530643e-01 : 6.585382e-01)}
-.nodeset v(xboard.xchip.xcore.xtia.mirror)={reset_on ? (vdd < 1.71 ? 6.577887e-01 : vdd < 1.89 ? 6.553305e-01 : 6.619497e-01) : (vdd < 1.71 ? 6.577882e-01 : vdd < 1.89 ? 6.553300e-01 : 6.619496e-01)}
+.nodeset v(xboard.xchip.xcore.xtia.comp)={reset_on ? (vdd < 1.71 ? 7.290354e-01 : vdd < 1.89 ? 8.099352e-01 : 8.908706e-01) : (vdd < 1.71 ? 7.290450e-01 : vdd < 1.89 ? 8.099449e-01 : 8.908719e-01)}
+.nodeset v(xboard.xchip.xcore.xtia.comp_reset)={reset_on ? (vdd < 1.71 ? 7.290354e-01 : vdd < 1.89 ? 8.099352e-01 : 8.908706e-01) : (vdd < 1.71 ? 1.079983e+00 : vdd < 1.89 ? 1.199062e+00 : 1.217555e+00)}
+.nodeset v(xboard.xchip.xcore.xtia.first)={reset_on ? (vdd < 1.71 ? 6.601311e-01 : vdd < 1.89 ? 6.500745e-01 : 6.557262e-01) : (vdd < 1.71 ? 6.601308e-01 : vdd < 1.89 ? 6.500743e-01 : 6.557262e-01)}
+.nodeset v(xboard.xchip.xcore.xtia.mirror)={reset_on ? (vdd < 1.71 ? 6.572404e-01 : vdd < 1.89 ? 6.544875e-01 : 6.607854e-01) : (vdd < 1.71 ? 6.572399e-01 : vdd < 1.89 ? 6.544870e-01 : 6.607854e-01)}
 .nodeset v(xboard.xchip.xcore.xtia.nbias)={reset_on ? (vdd < 1.71 ? 7.999434e-01 : vdd < 1.89 ? 8.305497e-01 : 8.856754e-01) : (vdd < 1.71 ? 7.999434e-01 : vdd < 1.89 ? 8.305497e-01 : 8.856754e-01)}
 .nodeset v(xboard.xchip.xcore.xtia.ncas)={reset_on ? (vdd < 1.71 ? 9.548594e-01 : vdd < 1.89 ? 1.005380e+00 : 1.093586e+00) : (vdd < 1.71 ? 9.548594e-01 : vdd < 1.89 ? 1.005380e+00 : 1.093586e+00)}
-.nodeset v(xboard.xchip.xcore.xtia.ndrain_cm)={reset_on ? (vdd < 1.71 ? 3.124728e-01 : vdd < 1.89 ? 3.721430e-01 : 4.636971e-01) : (vdd < 1.71 ? 3.124730e-01 : vdd < 1.89 ? 3.721432e-01 : 4.636972e-01)}
-.nodeset v(xboard.xchip.xcore.xtia.ndrain_in)={reset_on ? (vdd < 1.71 ? 3.123805e-01 : vdd < 1.89 ? 3.721893e-01 : 4.638334e-01) : (vdd < 1.71 ? 3.123807e-01 : vdd < 1.89 ? 3.721894e-01 : 4.638334e-01)}
-.nodeset v(xboard.xchip.xcore.xtia.net_144_4_n25_49)={reset_on ? (vdd < 1.71 ? 7.290682e-01 : vdd < 1.89 ? 8.099666e-01 : 8.909122e-01) : (vdd < 1.71 ? 7.290779e-01 : vdd < 1.89 ? 8.099765e-01 : 8.909136e-01)}
-.nodeset v(xboard.xchip.xcore.xtia.net_150_27_n25_49)={reset_on ? (vdd < 1.71 ? 7.290682e-01 : vdd < 1.89 ? 8.099667e-01 : 8.909122e-01) : (vdd < 1.71 ? 7.290780e-01 : vdd < 1.89 ? 8.099766e-01 : 8.909137e-01)}
-.nodeset v(xboard.xchip.xcore.xtia.net_156_14_n25_49)={reset_on ? (vdd < 1.71 ? 7.290682e-01 : vdd < 1.89 ? 8.099666e-01 : 8.909122e-01) : (vdd < 1.71 ? 7.290779e-01 : vdd < 1.89 ? 8.099764e-01 : 8.909135e-01)}
-.nodeset v(xboard.xchip.xcore.xtia.net_162_01_n25_49)={reset_on ? (vdd < 1.71 ? 7.290683e-01 : vdd < 1.89 ? 8.099667e-01 : 8.909123e-01) : (vdd < 1.71 ? 7.290781e-01 : vdd < 1.89 ? 8.099767e-01 : 8.909137e-01)}
-.nodeset v(xboard.xchip.xcore.xtia.net_167_88_n25_49)={reset_on ? (vdd < 1.71 ? 7.290682e-01 : vdd < 1.89 ? 8.099666e-01 : 8.909122e-01) : (vdd < 1.71 ? 7.290778e-01 : vdd < 1.89 ? 8.099764e-01 : 8.909135e-01)}
-.nodeset v(xboard.xchip.xcore.xtia.net_173_75_n25_49)={reset_on ? (vdd < 1.71 ? 7.290683e-01 : vdd < 1.89 ? 8.099668e-01 : 8.909123e-01) : (vdd < 1.71 ? 7.290781e-01 : vdd < 1.89 ? 8.099767e-01 : 8.909137e-01)}
+.nodeset v(xboard.xchip.xcore.xtia.ndrain_cm)={reset_on ? (vdd < 1.71 ? 3.126358e-01 : vdd < 1.89 ? 3.724085e-01 : 4.639847e-01) : (vdd < 1.71 ? 3.126360e-01 : vdd < 1.89 ? 3.724087e-01 : 4.639847e-01)}
+.nodeset v(xboard.xchip.xcore.xtia.ndrain_in)={reset_on ? (vdd < 1.71 ? 3.125876e-01 : vdd < 1.89 ? 3.724991e-01 : 4.641901e-01) : (vdd < 1.71 ? 3.125879e-01 : vdd < 1.89 ? 3.724993e-01 : 4.641901e-01)}
+.nodeset v(xboard.xchip.xcore.xtia.net_144_4_n25_49)={reset_on ? (vdd < 1.71 ? 7.290354e-01 : vdd < 1.89 ? 8.099352e-01 : 8.908706e-01) : (vdd < 1.71 ? 7.290451e-01 : vdd < 1.89 ? 8.099450e-01 : 8.908721e-01)}
+.nodeset v(xboard.xchip.xcore.xtia.net_150_27_n25_49)={reset_on ? (vdd < 1.71 ? 7.290354e-01 : vdd < 1.89 ? 8.099352e-01 : 8.908707e-01) : (vdd < 1.71 ? 7.290452e-01 : vdd < 1.89 ? 8.099452e-01 : 8.908721e-01)}
+.nodeset v(xboard.xchip.xcore.xtia.net_156_14_n25_49)={reset_on ? (vdd < 1.71 ? 7.290354e-01 : vdd < 1.89 ? 8.099352e-01 : 8.908706e-01) : (vdd < 1.71 ? 7.290451e-01 : vdd < 1.89 ? 8.099450e-01 : 8.908720e-01)}
+.nodeset v(xboard.xchip.xcore.xtia.net_162_01_n25_49)={reset_on ? (vdd < 1.71 ? 7.290355e-01 : vdd < 1.89 ? 8.099353e-01 : 8.908707e-01) : (vdd < 1.71 ? 7.290453e-01 : vdd < 1.89 ? 8.099452e-01 : 8.908722e-01)}
+.nodeset v(xboard.xchip.xcore.xtia.net_167_88_n25_49)={reset_on ? (vdd < 1.71 ? 7.290354e-01 : vdd < 1.89 ? 8.099352e-01 : 8.908706e-01) : (vdd < 1.71 ? 7.290450e-01 : vdd < 1.89 ? 8.099449e-01 : 8.908720e-01)}
+.nodeset v(xboard.xchip.xcore.xtia.net_173_75_n25_49)={reset_on ? (vdd < 1.71 ? 7.290355e-01 : vdd < 1.89 ? 8.099353e-01 : 8.908707e-01) : (vdd < 1.71 ? 7.290453e-01 : vdd < 1.89 ? 8.099452e-01 : 8.908722e-01)}
 .nodeset v(xboard.xchip.xcore.xtia.nfloor)={reset_on ? (vdd < 1.71 ? 1.614328e-01 : vdd < 1.89 ? 2.082486e-01 : 2.762304e-01) : (vdd < 1.71 ? 1.614328e-01 : vdd < 1.89 ? 2.082486e-01 : 2.762304e-01)}
 .nodeset v(xboard.xchip.xcore.xtia.ngate_cm)={reset_on ? (vdd < 1.71 ? 7.999434e-01 : vdd < 1.89 ? 8.305497e-01 : 8.856754e-01) : (vdd < 1.71 ? 7.999438e-01 : vdd < 1.89 ? 8.305517e-01 : 8.856762e-01)}
 .nodeset v(xboard.xchip.xcore.xtia.ngate_in)={reset_on ? (vdd < 1.71 ? 7.999434e-01 : vdd < 1.89 ? 8.305497e-01 : 8.856754e-01) : (vdd < 1.71 ? 7.999438e-01 : vdd < 1.89 ? 8.305517e-01 : 8.856762e-01)}
 .nodeset v(xboard.xchip.xcore.xtia.pbias)={reset_on ? (vdd < 1.71 ? 9.264354e-01 : vdd < 1.89 ? 1.207177e+00 : 1.488170e+00) : (vdd < 1.71 ? 9.264354e-01 : vdd < 1.89 ? 1.207177e+00 : 1.488170e+00)}
-.nodeset v(xboard.xchip.xcore.xtia.pcas)={reset_on ? (vdd < 1.71 ? 5.009123e-01 : vdd < 1.89 ? 5.453729e-01 : 5.609283e-01) : (vdd < 1.71 ? 5.009214e-01 : vdd < 1.89 ? 5.453822e-01 : 5.609297e-01)}
-.nodeset v(xboard.xchip.xcore.xtia.pdrain_cm)={reset_on ? (vdd < 1.71 ? 1.066832e+00 : vdd < 1.89 ? 1.002388e+00 : 9.078367e-01) : (vdd < 1.71 ? 1.066840e+00 : vdd < 1.89 ? 1.002396e+00 : 9.078378e-01)}
-.nodeset v(xboard.xchip.xcore.xtia.pdrain_in)={reset_on ? (vdd < 1.71 ? 1.066415e+00 : vdd < 1.89 ? 1.002584e+00 : 9.083093e-01) : (vdd < 1.71 ? 1.066424e+00 : vdd < 1.89 ? 1.002592e+00 : 9.083104e-01)}
+.nodeset v(xboard.xchip.xcore.xtia.pcas)={reset_on ? (vdd < 1.71 ? 4.996579e-01 : vdd < 1.89 ? 5.443434e-01 : 5.600504e-01) : (vdd < 1.71 ? 4.996670e-01 : vdd < 1.89 ? 5.443526e-01 : 5.600517e-01)}
+.nodeset v(xboard.xchip.xcore.xtia.pdrain_cm)={reset_on ? (vdd < 1.71 ? 1.064565e+00 : vdd < 1.89 ? 1.000515e+00 : 9.061870e-01) : (vdd < 1.71 ? 1.064573e+00 : vdd < 1.89 ? 1.000523e+00 : 9.061881e-01)}
+.nodeset v(xboard.xchip.xcore.xtia.pdrain_in)={reset_on ? (vdd < 1.71 ? 1.064348e+00 : vdd < 1.89 ? 1.000896e+00 : 9.068846e-01) : (vdd < 1.71 ? 1.064357e+00 : vdd < 1.89 ? 1.000905e+00 : 9.068858e-01)}
 .nodeset v(xboard.xchip.xcore.xtia.pseudo_gate)={reset_on ? (vdd < 1.71 ? 2.647135e-01 : vdd < 1.89 ? 4.107844e-01 : 6.020287e-01) : (vdd < 1.71 ? 2.647135e-01 : vdd < 1.89 ? 4.107844e-01 : 6.020287e-01)}
-.nodeset v(xboard.xchip.xcore.xtia.source_n)={reset_on ? (vdd < 1.71 ? 1.731683e-01 : vdd < 1.89 ? 2.163173e-01 : 2.811475e-01) : (vdd < 1.71 ? 1.731689e-01 : vdd < 1.89 ? 2.163191e-01 : 2.811482e-01)}
-.nodeset v(xboard.xchip.xcore.xtia.source_p)={reset_on ? (vdd < 1.71 ? 1.276848e+00 : vdd < 1.89 ? 1.238259e+00 : 1.185244e+00) : (vdd < 1.71 ? 1.276857e+00 : vdd < 1.89 ? 1.238269e+00 : 1.185246e+00)}
-.nodeset v(xboard.xchip.xcore.xtia.switch_reset)={reset_on ? (vdd < 1.71 ? 7.290682e-01 : vdd < 1.89 ? 8.099666e-01 : 8.909122e-01) : (vdd < 1.71 ? 1.080001e+00 : vdd < 1.89 ? 1.199068e+00 : 1.217545e+00)}
+.nodeset v(xboard.xchip.xcore.xtia.source_n)={reset_on ? (vdd < 1.71 ? 1.734107e-01 : vdd < 1.89 ? 2.166844e-01 : 2.816063e-01) : (vdd < 1.71 ? 1.734114e-01 : vdd < 1.89 ? 2.166863e-01 : 2.816070e-01)}
+.nodeset v(xboard.xchip.xcore.xtia.source_p)={reset_on ? (vdd < 1.71 ? 1.275580e+00 : vdd < 1.89 ? 1.237218e+00 : 1.184354e+00) : (vdd < 1.71 ? 1.275589e+00 : vdd < 1.89 ? 1.237227e+00 : 1.184355e+00)}
+.nodeset v(xboard.xchip.xcore.xtia.switch_reset)={reset_on ? (vdd < 1.71 ? 7.290354e-01 : vdd < 1.89 ? 8.099352e-01 : 8.908706e-01) : (vdd < 1.71 ? 1.079983e+00 : vdd < 1.89 ? 1.199062e+00 : 1.217555e+00)}
 .nodeset v(xboard.xloadn.top)={reset_on ? (vdd < 1.71 ? 8.193689e-01 : vdd < 1.89 ? 9.024045e-01 : 9.811803e-01) : (vdd < 1.71 ? 8.193776e-01 : vdd < 1.89 ? 9.024001e-01 : 9.811669e-01)}
 .nodeset v(xboard.xloadp.top)={reset_on ? (vdd < 1.71 ? 8.193689e-01 : vdd < 1.89 ? 9.024045e-01 : 9.811803e-01) : (vdd < 1.71 ? 8.193776e-01 : vdd < 1.89 ? 9.024001e-01 : 9.811669e-01)}

@@ -5,62 +5,62 @@ ed_tia_xtail rd_tia_xtail 0 xboard.xchip.xcore.xtia.source_p 0 1
 eg_tia_xtail rg_tia_xtail 0 xboard.xchip.xcore.xtia.pbias 0 1
 es_tia_xtail rs_tia_xtail 0 vdd 0 1
 eb_tia_xtail rb_tia_xtail 0 vdd 0 1
-xr_tia_xtail rd_tia_xtail rg_tia_xtail rs_tia_xtail rb_tia_xtail sky130_fd_pr__pfet_01v8_lvt w=198 l=0.5 nf=18 ad=28.7 as=31.9 pd=203.2 ps=225.8
+xr_tia_xtail rd_tia_xtail rg_tia_xtail rs_tia_xtail rb_tia_xtail sky130_fd_pr__pfet_01v8_lvt w=198 l=0.5 nf=9 ad=31.9 as=31.9 pd=222.9 ps=222.9
 ed_tia_xpin rd_tia_xpin 0 xboard.xchip.xcore.xtia.pdrain_in 0 1
 eg_tia_xpin rg_tia_xpin 0 in 0 1
 es_tia_xpin rs_tia_xpin 0 xboard.xchip.xcore.xtia.source_p 0 1
 eb_tia_xpin rb_tia_xpin 0 xboard.xchip.xcore.xtia.source_p 0 1
-xr_tia_xpin rd_tia_xpin rg_tia_xpin rs_tia_xpin rb_tia_xpin sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=20 ad=29.0 as=31.9 pd=205.8 ps=226.4
+xr_tia_xpin rd_tia_xpin rg_tia_xpin rs_tia_xpin rb_tia_xpin sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=8 ad=29 as=36.25 pd=202.3 ps=252.9
 ed_tia_xpcm rd_tia_xpcm 0 xboard.xchip.xcore.xtia.pdrain_cm 0 1
 eg_tia_xpcm rg_tia_xpcm 0 xboard.xchip.xcore.vcm_ref 0 1
 es_tia_xpcm rs_tia_xpcm 0 xboard.xchip.xcore.xtia.source_p 0 1
 eb_tia_xpcm rb_tia_xpcm 0 xboard.xchip.xcore.xtia.source_p 0 1
-xr_tia_xpcm rd_tia_xpcm rg_tia_xpcm rs_tia_xpcm rb_tia_xpcm sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=20 ad=29.0 as=31.9 pd=205.8 ps=226.4
+xr_tia_xpcm rd_tia_xpcm rg_tia_xpcm rs_tia_xpcm rb_tia_xpcm sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=8 ad=29 as=36.25 pd=202.3 ps=252.9
 ed_tia_xpcin rd_tia_xpcin 0 xboard.xchip.xcore.xtia.mirror 0 1
 eg_tia_xpcin rg_tia_xpcin 0 xboard.xchip.xcore.xtia.pcas 0 1
 es_tia_xpcin rs_tia_xpcin 0 xboard.xchip.xcore.xtia.pdrain_in 0 1
 eb_tia_xpcin rb_tia_xpcin 0 xboard.xchip.xcore.xtia.source_p 0 1
-xr_tia_xpcin rd_tia_xpcin rg_tia_xpcin rs_tia_xpcin rb_tia_xpcin sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=20 ad=29.0 as=31.9 pd=205.8 ps=226.4
+xr_tia_xpcin rd_tia_xpcin rg_tia_xpcin rs_tia_xpcin rb_tia_xpcin sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=8 ad=29 as=36.25 pd=202.3 ps=252.9
 ed_tia_xpccm rd_tia_xpccm 0 xboard.xchip.xcore.xtia.first 0 1
 eg_tia_xpccm rg_tia_xpccm 0 xboard.xchip.xcore.xtia.pcas 0 1
 es_tia_xpccm rs_tia_xpccm 0 xboard.xchip.xcore.xtia.pdrain_cm 0 1
 eb_tia_xpccm rb_tia_xpccm 0 xboard.xchip.xcore.xtia.source_p 0 1
-xr_tia_xpccm rd_tia_xpccm rg_tia_xpccm rs_tia_xpccm rb_tia_xpccm sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=20 ad=29.0 as=31.9 pd=205.8 ps=226.4
+xr_tia_xpccm rd_tia_xpccm rg_tia_xpccm rs_tia_xpccm rb_tia_xpccm sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=8 ad=29 as=36.25 pd=202.3 ps=252.9
 ed_tia_xncin rd_tia_xncin 0 xboard.xchip.xcore.xtia.mirror 0 1
 eg_tia_xncin rg_tia_xncin 0 xboard.xchip.xcore.xtia.ncas 0 1
 es_tia_xncin rs_tia_xncin 0 xboard.xchip.xcore.xtia.ndrain_in 0 1
 eb_tia_xncin rb_tia_xncin 0 0 0 1
-xr_tia_xncin rd_tia_xncin rg_tia_xncin rs_tia_xncin rb_tia_xncin sky130_fd_pr__nfet_01v8_lvt w=96 l=0.35 nf=8 ad=13.9 as=17.4 pd=98.3 ps=122.9
+xr_tia_xncin rd_tia_xncin rg_tia_xncin rs_tia_xncin rb_tia_xncin sky130_fd_pr__nfet_01v8_lvt w=96 l=0.35 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.7
 ed_tia_xnccm rd_tia_xnccm 0 xboard.xchip.xcore.xtia.first 0 1
 eg_tia_xnccm rg_tia_xnccm 0 xboard.xchip.xcore.xtia.ncas 0 1
 es_tia_xnccm rs_tia_xnccm 0 xboard.xchip.xcore.xtia.ndrain_cm 0 1
 eb_tia_xnccm rb_tia_xnccm 0 0 0 1
-xr_tia_xnccm rd_tia_xnccm rg_tia_xnccm rs_tia_xnccm rb_tia_xnccm sky130_fd_pr__nfet_01v8_lvt w=96 l=0.35 nf=8 ad=13.9 as=17.4 pd=98.3 ps=122.9
+xr_tia_xnccm rd_tia_xnccm rg_tia_xnccm rs_tia_xnccm rb_tia_xnccm sky130_fd_pr__nfet_01v8_lvt w=96 l=0.35 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.7
 ed_tia_xnin rd_tia_xnin 0 xboard.xchip.xcore.xtia.ndrain_in 0 1
 eg_tia_xnin rg_tia_xnin 0 xboard.xchip.xcore.xtia.ngate_in 0 1
 es_tia_xnin rs_tia_xnin 0 xboard.xchip.xcore.xtia.source_n 0 1
 eb_tia_xnin rb_tia_xnin 0 0 0 1
-xr_tia_xnin rd_tia_xnin rg_tia_xnin rs_tia_xnin rb_tia_xnin sky130_fd_pr__nfet_01v8_lvt w=96 l=0.35 nf=8 ad=13.9 as=17.4 pd=98.3 ps=122.9
+xr_tia_xnin rd_tia_xnin rg_tia_xnin rs_tia_xnin rb_tia_xnin sky130_fd_pr__nfet_01v8_lvt w=96 l=0.35 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.7
 ed_tia_xncm rd_tia_xncm 0 xboard.xchip.xcore.xtia.ndrain_cm 0 1
 eg_tia_xncm rg_tia_xncm 0 xboard.xchip.xcore.xtia.ngate_cm 0 1
 es_tia_xncm rs_tia_xncm 0 xboard.xchip.xcore.xtia.source_n 0 1
 eb_tia_xncm rb_tia_xncm 0 0 0 1
-xr_tia_xncm rd_tia_xncm rg_tia_xncm rs_tia_xncm rb_tia_xncm sky130_fd_pr__nfet_01v8_lvt w=96 l=0.35 nf=8 ad=13.9 as=17.4 pd=98.3 ps=122.9
+xr_tia_xncm rd_tia_xncm rg_tia_xncm rs_tia_xncm rb_tia_xncm sky130_fd_pr__nfet_01v8_lvt w=96 l=0.35 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.7
 ed_tia_xntail rd_tia_xntail 0 xboard.xchip.xcore.xtia.source_n 0 1
 eg_tia_xntail rg_tia_xntail 0 xboard.xchip.xcore.xtia.mirror 0 1
 es_tia_xntail rs_tia_xntail 0 0 0 1
 eb_tia_xntail rb_tia_xntail 0 0 0 1
-xr_tia_xntail rd_tia_xntail rg_tia_xntail rs_tia_xntail rb_tia_xntail sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=66.3 ps=82.9
+xr_tia_xntail rd_tia_xntail rg_tia_xntail rs_tia_xntail rb_tia_xntail sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
 ed_tia_xnout rd_tia_xnout 0 xboard.xchip.tia_o 0 1
 eg_tia_xnout rg_tia_xnout 0 xboard.xchip.xcore.xtia.first 0 1
 es_tia_xnout rs_tia_xnout 0 0 0 1
 eb_tia_xnout rb_tia_xnout 0 0 0 1
-xr_tia_xnout rd_tia_xnout rg_tia_xnout rs_tia_xnout rb_tia_xnout sky130_fd_pr__nfet_01v8_lvt w=36 l=0.5 nf=6 ad=5.22 as=6.96 pd=37.7 ps=50.3
+xr_tia_xnout rd_tia_xnout rg_tia_xnout rs_tia_xnout rb_tia_xnout sky130_fd_pr__nfet_01v8_lvt w=36 l=0.5 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
 ed_tia_xpout rd_tia_xpout 0 xboard.xchip.tia_o 0 1
 eg_tia_xpout rg_tia_xpout 0 xboard.xchip.xcore.xtia.pbias 0 1
 es_tia_xpout rs_tia_xpout 0 vdd 0 1
 eb_tia_xpout rb_tia_xpout 0 vdd 0 1
-xr_tia_xpout rd_tia_xpout rg_tia_xpout rs_tia_xpout rb_tia_xpout sky130_fd_pr__pfet_01v8_lvt w=400 l=1 nf=40 ad=58.0 as=60.9 pd=411.6 ps=432.2
+xr_tia_xpout rd_tia_xpout rg_tia_xpout rs_tia_xpout rb_tia_xpout sky130_fd_pr__pfet_01v8_lvt w=400 l=1 nf=20 ad=58 as=63.8 pd=405.8 ps=446.4
 
 * fvf
 ed_fvf_xtop rd_fvf_xtop 0 xboard.xchip.xcore.fvf_out 0 1

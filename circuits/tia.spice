@@ -33,30 +33,30 @@ xsgcn ngate_cm tia_rst nbias vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 
 xsgcp ngate_cm tia_rst_b nbias vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input stage
-xtail source_p pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=198 l=0.5 nf=18 ad=28.7 as=31.9 pd=203.2 ps=225.8  $ 45 x xpbias, 420 uA
-xpin pdrain_in in source_p source_p sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=20 ad=29.0 as=31.9 pd=205.8 ps=226.4  $ gm/Id 12, well at source for headroom
-xpcm pdrain_cm vcm_ref source_p source_p sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=20 ad=29.0 as=31.9 pd=205.8 ps=226.4  $ matches xpin
-xpcin mirror pcas pdrain_in source_p sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=20 ad=29.0 as=31.9 pd=205.8 ps=226.4  $ cascode, low Vdsat
-xpccm first pcas pdrain_cm source_p sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=20 ad=29.0 as=31.9 pd=205.8 ps=226.4  $ cascode
-xpdummy1 source_p source_p source_p source_p sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2  $ array ends
-xpdummy2 source_p source_p source_p source_p sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2
-xpdummy3 source_p source_p source_p source_p sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2
-xpdummy4 source_p source_p source_p source_p sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2
-xncin mirror ncas ndrain_in vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.35 nf=8 ad=13.9 as=17.4 pd=98.3 ps=122.9  $ cascode
-xnccm first ncas ndrain_cm vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.35 nf=8 ad=13.9 as=17.4 pd=98.3 ps=122.9  $ cascode
-xnin ndrain_in ngate_in source_n vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.35 nf=8 ad=13.9 as=17.4 pd=98.3 ps=122.9  $ gm/Id 18, lvt for low 1/f noise
-xncm ndrain_cm ngate_cm source_n vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.35 nf=8 ad=13.9 as=17.4 pd=98.3 ps=122.9  $ matches xnin
-xndummy1 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.35 nf=2 ad=3.48 as=6.96 pd=24.6 ps=49.2  $ array ends
-xndummy2 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.35 nf=2 ad=3.48 as=6.96 pd=24.6 ps=49.2
-xndummy3 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.35 nf=2 ad=3.48 as=6.96 pd=24.6 ps=49.2
-xndummy4 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.35 nf=2 ad=3.48 as=6.96 pd=24.6 ps=49.2
+xtail source_p pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=198 l=0.5 nf=9 ad=31.9 as=31.9 pd=222.9 ps=222.9  $ 45 x xpbias, 420 uA
+xpin pdrain_in in source_p source_p sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=8 ad=29 as=36.25 pd=202.3 ps=252.9  $ gm/Id 12, well at source for headroom
+xpcm pdrain_cm vcm_ref source_p source_p sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=8 ad=29 as=36.25 pd=202.3 ps=252.9  $ matches xpin
+xpcin mirror pcas pdrain_in source_p sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=8 ad=29 as=36.25 pd=202.3 ps=252.9  $ cascode, low Vdsat
+xpccm first pcas pdrain_cm source_p sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=8 ad=29 as=36.25 pd=202.3 ps=252.9  $ cascode
+xpdummy1 source_p source_p source_p source_p sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.2  $ array ends
+xpdummy2 source_p source_p source_p source_p sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.2
+xpdummy3 source_p source_p source_p source_p sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.2
+xpdummy4 source_p source_p source_p source_p sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.2
+xncin mirror ncas ndrain_in vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.35 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.7  $ cascode
+xnccm first ncas ndrain_cm vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.35 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.7  $ cascode
+xnin ndrain_in ngate_in source_n vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.35 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.7  $ gm/Id 18, lvt for low 1/f noise
+xncm ndrain_cm ngate_cm source_n vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.35 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.7  $ matches xnin
+xndummy1 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.35 nf=2 ad=6.96 as=13.92 pd=48.58 ps=97.16  $ array ends
+xndummy2 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.35 nf=2 ad=6.96 as=13.92 pd=48.58 ps=97.16
+xndummy3 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.35 nf=2 ad=6.96 as=13.92 pd=48.58 ps=97.16
+xndummy4 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.35 nf=2 ad=6.96 as=13.92 pd=48.58 ps=97.16
 * The N tail is driven from the mirror node, so the N pair takes exactly the
 * current of the P pair and the in-side signal reaches the first node.
-xntail source_n mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=66.3 ps=82.9  $ lvt, mirror near 0.66 V clears the P cascode at ff_hot
+xntail source_n mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74  $ lvt, mirror near 0.66 V clears the P cascode at ff_hot
 
 * output stage
-xnout ota_out first vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.5 nf=6 ad=5.22 as=6.96 pd=37.7 ps=50.3  $ density of xntail, first sits near mirror
-xpout ota_out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=1 nf=40 ad=58.0 as=60.9 pd=411.6 ps=432.2  $ about 250 uA, L 1 for gain
+xnout ota_out first vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.5 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16  $ density of xntail, first sits near mirror
+xpout ota_out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=1 nf=20 ad=58 as=63.8 pd=405.8 ps=446.4  $ about 250 uA, L 1 for gain
 xcc first comp sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ 0.8 pF, GBW
 xrz comp ota_out vss sky130_fd_pr__res_high_po w=1.41 l=4.5  $ 1.3 kOhm, zero near the loop crossover
 

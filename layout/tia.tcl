@@ -86,26 +86,26 @@ lappend row_a [list mos xsgip $pfet 1 0.35 1 {ngate_in tia_rst_b nbias vdd}]
 lappend row_a [list mos xsgcp $pfet 1 0.35 1 {ngate_cm tia_rst_b nbias vdd}]
 lappend row_a [list mos xsrfp $pfet 10 0.35 4 {in tia_rst_b tia_out vdd}]
 lappend row_a [list mos xstp $pfet 10 0.35 16 {test_far test_b test_in vdd}]
-lappend row_a [list mos xtail $pfet 11 0.5 18 {source_p pbias vdd vdd}]
+lappend row_a [list mos xtail $pfet 22 0.5 9 {source_p pbias vdd vdd}]
 
 # P pair and P cascodes, ABBA with a dummy at each end
-set pattern {a b b a a b b a a b b a a b b a a b b a}
+set pattern {a b b a a b b a}
 set pair_a {pdrain_in in source_p source_p}
 set pair_b {pdrain_cm vcm_ref source_p source_p}
 set cascode_a {mirror pcas pdrain_in source_p}
 set cascode_b {first pcas pdrain_cm source_p}
 set dummy_p {source_p source_p source_p source_p}
 foreach group {pair cascode} {
-    lappend row_a [list mos x${group}_dummy_left $pfet 10 0.35 2 $dummy_p]
+    lappend row_a [list mos x${group}_dummy_left $pfet 25 0.35 2 $dummy_p]
     set index 0
     foreach side $pattern {
-        lappend row_a [list mos x${group}_${side}_[incr index] $pfet 10 0.35 2 [set ${group}_$side]]
+        lappend row_a [list mos x${group}_${side}_[incr index] $pfet 25 0.35 2 [set ${group}_$side]]
     }
-    lappend row_a [list mos x${group}_dummy_right $pfet 10 0.35 2 $dummy_p]
+    lappend row_a [list mos x${group}_dummy_right $pfet 25 0.35 2 $dummy_p]
 }
 
 # P output and reset compensation switch
-lappend row_a [list mos xpout $pfet 10 1 40 {ota_out pbias vdd vdd}]
+lappend row_a [list mos xpout $pfet 20 1 20 {ota_out pbias vdd vdd}]
 lappend row_a [list mos xscp $pfet 10 0.35 8 {switch_reset tia_rst_b ota_out vdd}]
 
 # N bias
@@ -145,24 +145,24 @@ lappend row_b [list mos xstn $nlvt 10 0.35 8 {test_far test test_in vss}]
 lappend row_b [list cap xcf 8 8 {in tia_out}]
 
 # N pair and N cascodes
-set pattern {a b b a a b b a}
+set pattern {a b b a}
 set pair_a {ndrain_in ngate_in source_n vss}
 set pair_b {ndrain_cm ngate_cm source_n vss}
 set cascode_a {mirror ncas ndrain_in vss}
 set cascode_b {first ncas ndrain_cm vss}
 set dummy_n {vss vss vss vss}
 foreach group {pair cascode} {
-    lappend row_b [list mos xn${group}_dummy_left $nlvt 12 0.35 2 $dummy_n]
+    lappend row_b [list mos xn${group}_dummy_left $nlvt 24 0.35 2 $dummy_n]
     set index 0
     foreach side $pattern {
-        lappend row_b [list mos xn${group}_${side}_[incr index] $nlvt 12 0.35 2 [set ${group}_$side]]
+        lappend row_b [list mos xn${group}_${side}_[incr index] $nlvt 24 0.35 2 [set ${group}_$side]]
     }
-    lappend row_b [list mos xn${group}_dummy_right $nlvt 12 0.35 2 $dummy_n]
+    lappend row_b [list mos xn${group}_dummy_right $nlvt 24 0.35 2 $dummy_n]
 }
 
 # N tail, output and reset compensation
-lappend row_b [list mos xntail $nlvt 8 0.5 8 {source_n mirror vss vss}]
-lappend row_b [list mos xnout $nlvt 6 0.5 6 {ota_out first vss vss}]
+lappend row_b [list mos xntail $nlvt 16 0.5 4 {source_n mirror vss vss}]
+lappend row_b [list mos xnout $nlvt 18 0.5 2 {ota_out first vss vss}]
 lappend row_b [list mos xscn $nlvt 10 0.35 4 {switch_reset tia_rst ota_out vss}]
 lappend row_b [list res xrz $rpo 1.41 4.5 {comp ota_out vss}]
 lappend row_b [list res xrzr $rpo 1.41 0.93 {comp_reset switch_reset vss}]
@@ -311,11 +311,13 @@ foreach row {b a} {
 
 # Channel tracks, lowest first: channel b serves row b, channel a serves row a.
 # Supplies and the P source are wide. The summing node sits between vss and ngate_in
-# in channel b, and at the bottom of channel a under vdd, away from tia_out.
+# in channel b, and at the bottom of channel a under vdd, away from tia_out. The two
+# floating N gates run side by side between quiet tracks in both channels, clear of the reset
+# drives: a drive track beside one gate alone puts its edge on that gate at release.
 
 set wide {vdd 1.5 vss 1.5 source_p 1.0}
-set first_b {vss in ngate_in}
-set first_a {in vdd source_p}
+set first_b {vss in ngate_in ngate_cm ib}
+set first_a {in vdd source_p pcas pseudo_gate ngate_in ngate_cm vcm_ref pbias nbias ncas}
 set track_y [dict create]
 set y 2.0
 foreach row {b a} {
