@@ -310,7 +310,7 @@ at ff_hot. Settle at tt and 18 dB, though, read 1,608 ns against 286 ns: the dif
 came out of reset 70 mV off and drifted another 10 mV over 2 us. With the arrays put back and
 the single devices left wide it read 387 ns, so most of the error comes from the arrays and the
 rest from the wider single devices. Which parasitic of the new arrays caused the offset was not
-looked into at the time (see below). The first drawing stays.
+looked into at the time (see below), and the first drawing stayed.
 
 Those settle readings were made while OTA2 carried the copy of its signal gate's network on the
 reference gate (the third supply-rejection attempt). The wide drawing was therefore run again on
@@ -326,14 +326,22 @@ two couplings are 19 and 17 fF and their opposite edges nearly cancel; in the wi
 track overlaps less (16 against 4 fF), and at release ngate_cm fell 15 mV and ngate_in 11 mV,
 against 2.5 and 1.8 mV. The 4.6 mV between the two gates moved the TIA output by 10 mV after the
 PGA had been released, and the PGA held 70 mV of it on its input capacitors. With both floating
-gates moved between quiet tracks in both channels (the track order of the wide drawing, not
-kept), the drive couplings fell under 3 fF, the gates moved by 2.6 and 3.6 mV, and settle read
-838 ns at tt and 18 dB and 1,391 ns at ff_hot: better, still failing. What is left is the chain's own margin. In
-the first drawing, too, the output drifts by about 1.2 mV between 300 ns and 2 us while the
-charge left on the PGA's input decays, against a band of 2 mV; the wide drawing's release step,
-of the opposite sign, leaves a drift of about 3 mV. The same margin shows in the mismatch sweep
-of settle (17 of 100 samples over 400 ns at ss_cold). A cheaper TIA drawing thus needs the
-release to leave less charge on the PGA, or a drawing whose release step matches the first one's.
+gates moved between quiet tracks in both channels (a first change to the wide drawing's track
+order), the drive couplings fell under 3 fF, the gates moved by 2.6 and 3.6 mV, and settle read
+838 ns at tt and 18 dB and 1,391 ns at ff_hot: better, still failing, and 797 ns with the reset
+switches back at the first drawing's fingers. The margin is narrow: in the first drawing, too,
+the output drifts by about 1.2 mV between 300 ns and 2 us while the charge left on the PGA's
+input decays, against a band of 2 mV, and the wide drawing's release step, of the opposite sign,
+left a drift of about 3 mV. The same margin shows in the mismatch sweep of settle (17 of 100
+samples over 400 ns at ss_cold on the first drawing).
+
+Fix: in the wide drawing, the upper channel still had tia_rst_b two tracks from ngate_cm, past
+vcm_ref, which gave ngate_cm 2.5 fF from it and ngate_in none. With the bias tracks pbias,
+nbias and ncas moved between vcm_ref and the drives, neither gate has more than 0.3 fF from a
+reset drive, and settle read 68.6 ns at tt and 18 dB and at most 137.7 ns over every corner and
+gain (sf_cold, 18 dB), against 286 and 377 ns with the first drawing. The reset switches keep the
+first drawing's fingers, whose N and P charges were balanced with them. That drawing replaces the
+first one: 158 transistors in place of 259.
 
 ## Long channel tracks on the first TIA layout
 
