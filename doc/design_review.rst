@@ -52,7 +52,8 @@ as SR-1 to SR-3.
        transducer at release, and its motional branch rings for about 400 ns.
      - No tie switch. Srf makes OTA1 a unity follower, which holds ``in`` at vcm_ref plus its own
        offset, so there is no step.
-     - settle; a mismatch run of settle at ss_cold as a make target (not built yet)
+     - settle; ``make settle-mismatch``, 100 samples at ss_cold and 18 dB (87.6 to 125.9 ns on
+       commit 4577f86)
    * - DR-6
      - blocker
      - The gain and test latches hold while reset is low, so a DC solution with reset low lands
@@ -310,8 +311,12 @@ that those rows do not show. Each case below has a run or row that fails if it c
        broke settling and were taken back. Later the power-up, echo and burst runs took step
        limits that the truncation error already met, the model's noise deck held the mode
        latches as noise18 does, and the measurements ran NumPy on one thread: on two cores
-       .ci/run went from 90.5 to 80.6 CPU-minutes, side by side. The aim of 60 CPU-minutes is
-       not met; doc/ci_cost.md gives the floor of the present benches, near 80.
+       .ci/run went from 90.5 to 80.6 CPU-minutes, side by side. The TIA was then drawn again
+       with wider fingers, 158 transistors against 259, once the cause of the first attempt's
+       settling failure was found: the reset drives' channel tracks ran beside one floating
+       gate of OTA1's N pair (doc/failures.md). Side by side on two cores .ci/run then took
+       72.3 CPU-minutes against 87.9; the aim of 60 is not met. doc/ci_cost.md records each
+       step.
      - the CPU time that .ci/run prints, recorded in the README
    * - RV-8
      - minor

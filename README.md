@@ -41,8 +41,8 @@ main curves, is [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
-The figures below come from a complete `.ci/run` in a clean clone of commit 1b43c48 on
-2026-12-20, held to two cores, which ran `signoff run` on both configurations; its verdicts were SIGNOFF OPEN for
+The figures below come from a complete `.ci/run` in a clean clone of commit 4577f86 on
+2026-12-20, which ran `signoff run` on both configurations; its verdicts were SIGNOFF OPEN for
 both, with every failing row listed in signoff/pending. The source column says what was
 simulated: "extracted TIA" is the chain with the TIA core from its extracted layout and every
 other block from its schematic with junction areas and estimated wire loads; "model" rows come
@@ -53,38 +53,38 @@ minimum, typical and maximum over the corners, and its curves.
 
 | Row | Limit | Typical (tt) | Worst | Where | Runs | Source |
 |---|---|---|---|---|---|---|
-| Lower -3 dB point at 18 dB | at most 1 MHz | 0.002 | 0.00338 | ff_hot | 5 runs | extracted TIA |
-| Upper -3 dB point at 18 dB | at least 16 MHz | 58.6 | 41 | ss_cold | 5 runs | extracted TIA |
+| Lower -3 dB point at 18 dB | at most 1 MHz | 0.002 | 0.00337 | ff_hot | 5 runs | extracted TIA |
+| Upper -3 dB point at 18 dB | at least 16 MHz | 57.3 | 40.3 | ss_cold | 5 runs | extracted TIA |
 | Passband yield over 100 mismatch samples | at least 0.98 | | 1.00 | ss_cold and ss_hot | 200 runs | extracted TIA |
-| Mid-band gain of every mismatch sample (own row) | 254 to 403 kOhm |  | 373 | ss_hot sample 88 | 200 runs | extracted TIA |
-| Input noise at 18 dB, 1 to 16 MHz | at most 8 nA | 4.9 | 5.52 | ff_hot | 5 runs | extracted TIA |
-| THD at 6 dB, 1 Vpp, 10 MHz | at most -40 dBc | -57.5 | -43.7 | sf_cold | 5 runs | extracted TIA |
+| Mid-band gain of every mismatch sample (own row) | 254 to 403 kOhm |  | 372 | ss_hot sample 34 | 200 runs | extracted TIA |
+| Input noise at 18 dB, 1 to 16 MHz | at most 8 nA | 4.86 | 5.49 | ff_hot | 5 runs | extracted TIA |
+| THD at 6 dB, 1 Vpp, 10 MHz | at most -40 dBc | -57.7 | -43.8 | sf_cold | 5 runs | extracted TIA |
 | Power | at most 5.5 mW | 3.90 | | | 1 run | extracted TIA |
-| Test-path gain error at 1 MHz | -0.5 to 0.5 dB | 0.021, 0.0231, 0.0285 | 0.0527 | ff_hot gain_db=6 | 15 runs | extracted TIA |
-| Settling after reset | at most 400 ns | 77.8, 86.5, 286 | 377 | ff_hot gain_db=18 | 15 runs | extracted TIA |
-| Echo gain error, typical | -1 to 1 dB | 0.0677, -0.0046, -0.11 | -0.11 | tt gain_db=18 | 3 runs | extracted TIA |
-| Echo gain error, every corner | -2 to 2 dB | 0.0677, -0.0046, -0.11 | 1.27 | ss_hot gain_db=6 | 15 runs | extracted TIA |
-| Phase margin, TIA | at least 45 deg | 60.4 | 47.7 | ff_hot | 5 runs | extracted TIA |
-| Phase margin, FVF | at least 45 deg | 64.6 | 58.3 | ff_hot | 5 runs | extracted TIA |
-| Phase margin, PGA | at least 45 deg | 78.3, 74.3, 70 | 65 | ff_hot gain_db=18 | 15 runs | extracted TIA |
+| Test-path gain error at 1 MHz | -0.5 to 0.5 dB | 0.0174, 0.0195, 0.0249 | 0.0486 | ff_hot gain_db=6 | 15 runs | extracted TIA |
+| Settling after reset | at most 400 ns | 45.7, 46.9, 68.6 | 138 | sf_cold gain_db=18 | 15 runs | extracted TIA |
+| Echo gain error, typical | -1 to 1 dB | 0.0544, -0.0179, -0.124 | -0.124 | tt gain_db=18 | 3 runs | extracted TIA |
+| Echo gain error, every corner | -2 to 2 dB | 0.0544, -0.0179, -0.124 | 1.25 | ss_hot gain_db=6 | 15 runs | extracted TIA |
+| Phase margin, TIA | at least 45 deg | 64.2 | 50.5 | ff_hot | 5 runs | extracted TIA |
+| Phase margin, FVF | at least 45 deg | 64.6 | 58.4 | ff_hot | 5 runs | extracted TIA |
+| Phase margin, PGA | at least 45 deg | 78.2, 74.2, 69.9 | 65 | ff_hot gain_db=18 | 15 runs | extracted TIA |
 | Phase margin, S2D | at least 45 deg | 62.5 | 60.7 | ff_hot | 5 runs | extracted TIA |
 | Phase margin, CMFB | at least 45 deg | 61.1 | 58.8 | ff_hot | 5 runs | extracted TIA |
 | Start-up current | at least 1 mA | 2.17, 2.17 | 1.46 | sf_cold ramp_us=1 | 10 runs | extracted TIA |
-| Start-up time | at most 10 us | 5.05, 1.2 | 7.16 | sf_cold ramp_us=1 | 10 runs | extracted TIA |
-| Baseline after a 5 us full-scale burst (own row) | -10 to 10 mV | -2.85 | -7.25 | ss_cold | 5 runs | extracted TIA |
-| Supply rejection at 18 dB (own row) | at least 26 dB | -18.4 | -18.7 | sf_cold | 5 runs | extracted TIA |
-| Baseline 2 us after a 5x overload (own row) | -10 to 10 mV | -397 | -665 | ff_hot | 5 runs | extracted TIA |
-| Gain change after a 5x overload (own row) | -1 to 1 dB | -0.00429 | -0.0103 | ff_hot | 5 runs | extracted TIA |
-| Gain after power-up with reset low (own row) | -1 to 1 dB | -61.1, -82.2 | -82.2 | tt ramp_us=20 | 10 runs | extracted TIA |
-| Baseline after power-up with reset low (own row) | -10 to 10 mV | 33.4, 33.4 | -757 | ff_hot ramp_us=1 | 10 runs | extracted TIA |
-| Saturation margin, OTA1 (own row) | at least 50 mV | 72.1, 72.1, 72.1 | 60.7 | ss_hot gain_db=12 | 15 runs | extracted TIA |
+| Start-up time | at most 10 us | 5.09, 1.2 | 7.11 | sf_cold ramp_us=1 | 10 runs | extracted TIA |
+| Baseline after a 5 us full-scale burst (own row) | -10 to 10 mV | -0.206 | -3.99 | ss_cold | 5 runs | extracted TIA |
+| Supply rejection at 18 dB (own row) | at least 26 dB | -18.5 | -18.8 | sf_cold | 5 runs | extracted TIA |
+| Baseline 2 us after a 5x overload (own row) | -10 to 10 mV | -442 | -717 | ff_hot | 5 runs | extracted TIA |
+| Gain change after a 5x overload (own row) | -1 to 1 dB | -0.0029 | -0.00707 | ff_hot | 5 runs | extracted TIA |
+| Gain after power-up with reset low (own row) | -1 to 1 dB | -61.2, -81 | -81 | tt ramp_us=20 | 10 runs | extracted TIA |
+| Baseline after power-up with reset low (own row) | -10 to 10 mV | 2.29, 2.29 | -275 | ss_hot ramp_us=1 | 10 runs | extracted TIA |
+| Saturation margin, OTA1 (own row) | at least 50 mV | 72.1, 72.1, 72.1 | 61 | sf_cold gain_db=12 | 15 runs | extracted TIA |
 | Saturation margin, OTA2 (own row) | at least 50 mV | 64.7, 64.7, 64.7 | 17.6 | ss_hot gain_db=12 | 15 runs | extracted TIA |
 | Saturation margin, OTA3 and CMFB (own row) | at least 50 mV | 167, 167, 167 | 101 | ss_hot gain_db=12 | 15 runs | extracted TIA |
 | Gap between switch releases (own row) | at least 20 ns | 32.8 | 24.6 | ff_hot | 5 runs | extracted TIA |
-| N to P skew of a switch drive (own row) | at most 0.25 ns | 0.04 | 0.13 | ss_cold | 5 runs | extracted TIA |
-| Model's band against the transistors' | -10 to 10 % | -0.397 | -0.543 | ff_hot | 5 runs | model and extracted |
-| Model's upper -3 dB point at 18 dB (own row) | at least 16 MHz | 58.3 | 40.9 | ss_cold | 5 runs | model |
-| SNR at full scale, 18 dB (stretch) | at least 44 dB | 46.9 | 45.7 | ss_hot | 5 runs | model |
+| N to P skew of a switch drive (own row) | at most 0.25 ns | 0.039 | 0.121 | ss_cold | 5 runs | extracted TIA |
+| Model's band against the transistors' | -10 to 10 % | -0.38 | -0.507 | ff_hot | 5 runs | model and extracted |
+| Model's upper -3 dB point at 18 dB (own row) | at least 16 MHz | 57.1 | 40.2 | ss_cold | 5 runs | model |
+| SNR at full scale, 18 dB (stretch) | at least 44 dB | 47 | 45.8 | ss_hot | 5 runs | model |
 | Logic testbench failures | 0 | 0 | 0 | | 1 run | Icarus, RTL |
 | Outputs unknown after reset | 0 | 0 | 0 | | 1 run | Icarus, RTL |
 | Routing violations of the logic | 0 | 0 | 0 | | 1 run | OpenROAD |
@@ -92,7 +92,7 @@ minimum, typical and maximum over the corners, and its curves.
 | Hold slack, slow corner | at least 0 ns | 3.88 | 3.88 | | 1 run | OpenROAD |
 | Setup slack, fast corner | at least 0 ns | 1.65 | 1.65 | | 1 run | OpenROAD |
 | Hold slack, fast corner | at least 0 ns | 0.609 | 0.609 | | 1 run | OpenROAD |
-| TIA alone, closed-loop bandwidth (tia.toml) | at least 60 MHz | 73.8 | 55.0 | ss_hot | 5 runs | extracted TIA alone |
+| TIA alone, closed-loop bandwidth (tia.toml) | at least 60 MHz | 72.2 | 53.9 | ss_hot | 5 runs | extracted TIA alone |
 
 In the same run every planted fault but one was caught: pga_sel12_on_plate6 by the test-path
 row (-20.0 dB at ss_cold and 12 dB), s2d_compensation_tenfold by the model's band (5.4 MHz at
@@ -107,14 +107,16 @@ The benches that solve DC points by direct iteration start from benches/dcpoint.
 `make dcpoint` for both reset levels, which cuts each from 8 to 35 s of CPU to a few seconds with
 the same solution (doc/ci_cost.md).
 
-The TIA core measures 565.2 x 124.8 um (70,480 um2) and adds 3.0 pF of wiring in its extracted
-netlist.
+The TIA core measures 506.4 x 138.7 um (70,240 um2) and adds 2.5 pF of wiring in its extracted
+netlist, which holds 158 transistors. OTA1's arrays use fingers of 25 um (P) and 24 um (N), and
+the two floating gates of its N pair run between quiet tracks, clear of the reset drives, so that
+the release puts no edge on one of them alone (doc/failures.md).
 
 The rows that are not met yet are listed in `signoff/pending`, which CI prints, each with its
 best figure, and the attempts behind them are in doc/failures.md. They are the supply rejection
 (psrr18), the baseline after an overload, the power-up with reset held low, OTA2's headroom at
 1.62 V and the TIA's own bandwidth at the slow corners. The overload baseline is worse with the
-new bleed than with the first one (-665 mV against -59 mV at ff_hot), which traded it for a
+new bleed than with the first one (-717 mV against -59 mV at ff_hot), which traded it for a
 unique DC point.
 
 ![TIA core](doc/tia_layout.png)
@@ -195,53 +197,55 @@ installed on the build machine, and numpy and pytest from PyPI, which the Makefi
 `.ci/run` installs the packages it uses and calls `make check`.
 
 The whole of `.ci/run` aims at 60 CPU-minutes (user plus sys), so that a 2-core machine finishes
-it well within CI's 120-minute limit. That aim is not met. A complete `.ci/run` of commit 1b43c48
-in a clean clone, held to two cores (`taskset -c 0,1`, 2026-12-20), took 41 minutes and 80.6
-CPU-minutes (77.4 user, 3.2 sys). The same run of commit 59a4026, started beside it on two other
-cores, took 47 minutes and 90.5 CPU-minutes, so the bench changes since took about a tenth off.
+it well within CI's 120-minute limit. On two cores that aim is not met. A complete `.ci/run` of
+commit 4577f86 in a clean clone, held to two cores (`taskset -c 0,1`, 2026-12-20), took 37 minutes
+and 72.3 CPU-minutes (69.4 user, 3.0 sys). The same run of commit 1b43c48, with the first TIA
+drawing, started beside it on two other cores, took 45 minutes and 87.9 CPU-minutes, and in an
+earlier pair of such runs 1b43c48 took 80.6 against 90.5 for commit 59a4026. On all eight cores
+`.ci/run` of 4577f86 took 10 minutes and 60.5 CPU-minutes.
 
-CPU time on this machine depends on how many runs share it: the same deck took 12.6 s of CPU
-alone and 19.3 s with eight copies running, and `.ci/run` of 59a4026 on all eight cores took
-77.7 CPU-minutes in one run, while that of 2b028d1, cheaper by the measures above, took 98.4 in
-another an hour later. Figures are therefore compared only between runs made side by side.
+CPU time on this machine depends on how many runs share it and on the host: the same deck took
+12.6 s of CPU alone and 19.3 s with eight copies running, and on all eight cores `.ci/run` took
+77.7 CPU-minutes for 59a4026 at one time and 106 for f7d8fe7, whose benches were already cheaper,
+at another. Figures are therefore compared only between runs made side by side.
 
-The split below is each part's share of the two-core run of 1b43c48, from the time each run took
+The split below is each part's share of the two-core run of 4577f86, from the time each run took
 (two at a time on two cores, so a run's time is about its CPU time).
 
 | Part | Runs | Share (%) |
 |---|---|---|
-| ac18 | 205 | 25 |
-| powerup | 10 | 11 |
-| settle | 15 | 8 |
-| loops | 20 | 6 |
+| ac18 | 205 | 21 |
+| powerup | 10 | 12 |
+| settle | 15 | 9 |
+| overload | 5 | 7 |
+| loops | 20 | 7 |
 | echo | 15 | 6 |
-| overload | 5 | 5 |
-| startup | 10 | 5 |
-| model | 5 | 4 |
-| burst | 5 | 4 |
+| startup | 10 | 6 |
+| model | 5 | 5 |
+| burst | 5 | 5 |
 | thd6 | 5 | 3 |
 | release | 5 | 2 |
 | flow | 1 | 2 |
-| test1m, noise18, headroom, power, psrr18, logic | 42 | 5 |
-| faults (their benches again at every corner) | 36 | 14 |
-| tia.toml, tests, synthesis, model build and layout | | 3 |
+| test1m, noise18, headroom, power, psrr18, logic | 42 | 4 |
+| faults (their benches again at every corner) | 36 | 11 |
+| tia.toml, tests, synthesis, model build and layout | | 1 |
 
-What is left is mostly fixed cost of the design and the kit. Every run spends about 3 s reading
-the deck, almost all of it expanding the kit's device subcircuits for some 1,300 instances, 255 of
-them the extracted TIA's fingers; with about 420 runs that alone is about a quarter of the total.
-Each transient bench solves its DC point with reset high through gmin stepping (about 4 s), and
-each DC point with the guesses pays about 45 ms an iteration for them. doc/ci_cost.md records
-what was made cheaper, the evidence that no figure moved by more than its resolution or, where
-one did, why, what was tried and dropped, and where the CPU goes.
+What is left is mostly fixed cost of the design and the kit. Every run spends 2 to 3 s reading
+the deck, almost all of it expanding the kit's device subcircuits for some 1,200 instances; with
+about 420 runs that is about a quarter of the total. Each transient bench solves its DC point with
+reset high through gmin stepping (about 4 s), and each DC point with the guesses pays about 40 ms
+an iteration for them. doc/ci_cost.md records what was made cheaper, the evidence that no figure
+moved by more than its resolution or, where one did, why, what was tried and dropped, and where
+the CPU goes.
 
 ## Longer sweeps
 
 `make settle-mismatch` runs the settle bench over 100 fixed-seed mismatch samples at ss_cold and
 18 dB, from sweeps/settle_mismatch.toml, which lies outside signoff/ so that CI does not run it.
-On the circuits of commit 458de68 (run of 2026-12-20, schematic blocks and the extracted TIA) it read 206 to 519 ns,
-mean 330 ns, and 17 of the 100 samples took longer than 400 ns, so the sweep fails. The
-specification's settle row, which holds the nominal sample at every corner, is met. The cause of
-the slow samples is open (doc/failures.md).
+On the circuits of commit 4577f86 (run of 2026-12-20, schematic blocks and the extracted TIA) it
+read 87.6 to 125.9 ns, mean 101.6 ns, and every sample settled within 400 ns. With the first TIA
+drawing (commit 458de68) it read 206 to 519 ns and 17 samples took longer than 400 ns: that
+drawing's reset drives reached one floating gate of OTA1's N pair (doc/failures.md).
 
 ## Layout of the repository
 

@@ -219,7 +219,8 @@ Each finger of a drawn transistor is a device of its own in the extracted netlis
 brings 259 devices into every chain run against 43 in its schematic. The echo bench at tt and
 18 dB spent 16.0 s in analysis with the schematic TIA and 29.0 s with the extracted one, over
 1,071 and 1,077 time points. A drawing with wider fingers and half as many devices took a fifth off that
-run but broke settling (doc/failures.md), so the first drawing stays and this cost remains.
+run but broke settling (doc/failures.md), so the first drawing stayed then; see the section on
+the second drawing below.
 
 ## Where a chain run spends its CPU
 
@@ -357,17 +358,25 @@ The same two-core runs, started side by side, took 90.5 CPU-minutes for 59a4026 
 1b43c48; by bench, the power-up runs went from 938 to 539 s, the model bench from 230 to 179 s,
 burst from 266 to 176 s, echo from 347 to 301 s and release from 120 to 106 s.
 
+## The second TIA drawing
+
+The TIA is now drawn with fingers of 25 um (P) and 24 um (N) in OTA1's arrays and with wider single
+devices, and its extraction holds 158 transistors in place of 259 (doc/failures.md has how its
+settling was mended). Side by side, with both run two at a time (2026-12-20), the echo deck at tt
+and 18 dB took 10.6 and 11.1 s of CPU against 14.9 and 15.5 s with the first drawing, 3,208
+equations against 3,713, and an ac18 mismatch sample at ss_cold 2.54 to 2.75 s against 3.03 to
+3.10 s. A change of drawing changes the circuit, so its figures move by design, not by
+resolution; every row met before is met again (README, results).
+
 ## Where the 60-minute aim stands
 
-On two cores the sign-off now takes about 81 CPU-minutes. By the costs above, a floor for the
-present benches is close to that: about 420 simulator runs at about 3 s each of reading (21
-minutes), about 65 transient DC points with reset high through gmin stepping (4 to 5 minutes),
-the transient analyses themselves (about 25 minutes, bound by the truncation error or by step
-limits that the figures need), the DC points and sweeps of the small-signal benches (about 11
-minutes), the planted faults' runs (about 11 minutes) and the flow, tests and layout (about 4
-minutes). Reaching 60 would need a fifth less work per run or fewer runs. The largest single
-lever is the extracted TIA, a third of the transistors in every run: a drawing with half as many
-fingers took a fifth off a chain run, but it broke the chain's settling (doc/failures.md): its
-channel tracks put the reset drives' edges on one of OTA1's floating gates, and with that moved,
-settling still missed by the chain's own narrow margin (about 1 mV of drift against a 2 mV band). Neither the runs that the specification sets (rows, corners, gains and
-mismatch samples) nor the planted faults were cut.
+Held to two cores and run side by side (2026-12-20), `.ci/run` of commit 4577f86, with the second
+TIA drawing and the noise decks' iteration limit, took 72.3 CPU-minutes against 87.9 for commit
+1b43c48; an earlier pair gave 80.6 for 1b43c48 against 90.5 for 59a4026. On all eight cores
+4577f86 took 60.5 CPU-minutes. The aim of 60 on two cores is not met. What is left is close to a
+floor for the present benches: about 420 simulator runs at 2 to 3 s each of reading, about 65
+transient DC points with reset high through gmin stepping (about 4 s each), the transient
+analyses themselves, bound by the truncation error or by step limits that the figures need, the
+DC points and sweeps of the small-signal benches, and the planted faults' runs (a tenth of the
+total). Neither the runs that the specification sets (rows, corners, gains and mismatch samples)
+nor the planted faults were cut.

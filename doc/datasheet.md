@@ -47,26 +47,26 @@ does not bring the chain into normal operation (the power-up rows in signoff/pen
 
 <!-- characteristics: written by doc/datasheet.py, do not edit by hand -->
 
-Over the five corners unless noted, from the sign-off run of 2026-12-20, commit 1b43c48. The TIA is simulated from its
+Over the five corners unless noted, from the sign-off run of 2026-12-20, commit 4577f86. The TIA is simulated from its
 extracted layout and every other block from its schematic; the last two rows come from the
 model fitted at each corner.
 
 | Parameter | Min | Typ (tt) | Max | Unit |
 |---|---|---|---|---|
 | Supply power (tt only) | 3.90 | 3.90 | 3.90 | mW |
-| Upper -3 dB point, 18 dB | 41.0 | 58.6 | 80.7 | MHz |
-| Lower -3 dB point, 18 dB | 1.23 | 2.00 | 3.38 | kHz |
-| Mid-band transimpedance, 18 dB, 100 mismatch samples at ss_cold and ss_hot | 356 |  | 373 | kOhm |
-| Input noise, 1 to 16 MHz, 18 dB | 4.48 | 4.90 | 5.52 | nA rms |
-| THD, 1 Vpp at 10 MHz, 6 dB | -57.5 | -57.5 | -43.7 | dBc |
-| Test-path gain error at 1 MHz | -0.03 | 0.02 to 0.03 | 0.05 | dB |
-| Settling to 2 mV after reset | 66 | 78 to 286 | 377 | ns |
-| Echo gain error | -1.13 | -0.11 to 0.07 | 1.27 | dB |
-| Start-up time | 0.95 | 1.20 to 5.05 | 7.16 | us |
-| Supply rejection, 18 dB | -18.7 | -18.4 | -18.0 | dB |
-| Baseline shift after a full-scale burst | -7.2 | -2.8 | -1.2 | mV |
-| Model bandwidth error | -0.54 | -0.40 | -0.27 | % |
-| SNR at full scale, model | 45.7 | 46.9 | 47.0 | dB |
+| Upper -3 dB point, 18 dB | 40.3 | 57.3 | 78.1 | MHz |
+| Lower -3 dB point, 18 dB | 1.23 | 2.00 | 3.37 | kHz |
+| Mid-band transimpedance, 18 dB, 100 mismatch samples at ss_cold and ss_hot | 356 |  | 372 | kOhm |
+| Input noise, 1 to 16 MHz, 18 dB | 4.44 | 4.86 | 5.49 | nA rms |
+| THD, 1 Vpp at 10 MHz, 6 dB | -57.7 | -57.7 | -43.8 | dBc |
+| Test-path gain error at 1 MHz | -0.04 | 0.02 to 0.02 | 0.05 | dB |
+| Settling to 2 mV after reset | 46 | 46 to 69 | 138 | ns |
+| Echo gain error | -1.14 | -0.12 to 0.05 | 1.25 | dB |
+| Start-up time | 1.00 | 1.20 to 5.09 | 7.11 | us |
+| Supply rejection, 18 dB | -18.8 | -18.5 | -18.1 | dB |
+| Baseline shift after a full-scale burst | -4.0 | -0.2 | 3.0 | mV |
+| Model bandwidth error | -0.51 | -0.38 | -0.26 | % |
+| SNR at full scale, model | 45.8 | 47.0 | 47.0 | dB |
 
 <!-- end of characteristics -->
 

@@ -339,7 +339,8 @@ Fix: in the wide drawing, the upper channel still had tia_rst_b two tracks from 
 vcm_ref, which gave ngate_cm 2.5 fF from it and ngate_in none. With the bias tracks pbias,
 nbias and ncas moved between vcm_ref and the drives, neither gate has more than 0.3 fF from a
 reset drive, and settle read 68.6 ns at tt and 18 dB and at most 137.7 ns over every corner and
-gain (sf_cold, 18 dB), against 286 and 377 ns with the first drawing. The reset switches keep the
+gain (sf_cold, 18 dB), against 286 and 377 ns with the first drawing. The mismatch sweep of settle
+(100 samples at ss_cold and 18 dB) read 87.6 to 125.9 ns, against 206 to 519 ns. The reset switches keep the
 first drawing's fingers, whose N and P charges were balanced with them. That drawing replaces the
 first one: 158 transistors in place of 259.
 
