@@ -6,10 +6,7 @@
 .include @ROOT@/benches/bvd.spice
 .include @ROOT@/benches/adc_load.spice
 .param gain_db=18 reset_on=0
-* With a noise analysis in the deck, the kit's models (tnoimod = 1) give every transistor
-* internal source and drain nodes, and the larger DC problem can take a few hundred Newton
-* iterations from the guesses (471 at sf_cold); the default limit of 100 sent it to gmin and
-* source stepping, which failed, and to a transient DC point in another state.
+* the same DC options as benches/noise18.sp, which says why the iteration limit is raised
 .option sparse itl1=1000
 
 vdd vdd 0 {vdd}
