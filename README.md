@@ -197,14 +197,15 @@ installed on the build machine, and numpy and pytest from PyPI, which the Makefi
 `.ci/run` installs the packages it uses and calls `make check`.
 
 The CPU budget of `.ci/run` is 75 CPU-minutes (user plus sys) on a clean clone, and the aim is 60,
-so that a 2-core machine finishes it well within CI's 120-minute limit. The budget is met by the
-runs below; on two cores the aim is not. A complete `.ci/run` of
+so that a 2-core machine finishes it well within CI's 120-minute limit. Neither is met reliably:
+the runs below read 60.5 to 77.4 CPU-minutes, as the host's speed drifts. A complete `.ci/run` of
 commit 4577f86 in a clean clone, held to two cores (`taskset -c 0,1`, 2026-12-20), took 37 minutes
 and 72.3 CPU-minutes (69.4 user, 3.0 sys). The same run of commit 1b43c48, with the first TIA
 drawing, started beside it on two other cores, took 45 minutes and 87.9 CPU-minutes, and in an
 earlier pair of such runs 1b43c48 took 80.6 against 90.5 for commit 59a4026. On all eight cores
-`.ci/run` of 4577f86 took 10 minutes and 60.5 CPU-minutes, and that of commit 2a11a01, whose
-circuits and benches are the same, 11.5 minutes and 73.4 CPU-minutes.
+`.ci/run` of 4577f86 took 10 minutes and 60.5 CPU-minutes, and those of commits 2a11a01 and
+4c7ebfc, whose circuits and benches are the same, 11.5 minutes and 73.4 CPU-minutes, and
+12.3 minutes and 77.4 CPU-minutes.
 
 CPU time on this machine depends on how many runs share it and on the host: the same deck took
 12.6 s of CPU alone and 19.3 s with eight copies running, and on all eight cores `.ci/run` took
