@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from . import bandwidth, loopgain, spectrum, supply, tia, transient
-from .powerup import after_release, figures as powerup_figures
+from .powerup import after_release, figures as powerup_figures, start_echo
 from .wrdata import BenchDataError, read, vector
 
 RF_OHM = 20e3
@@ -237,6 +237,12 @@ def powerup(folder: Path) -> dict[str, float]:
     return powerup_figures(runs[0], runs[1], FULL_SCALE_PEAK_V / 2)
 
 
+def startecho(folder: Path) -> dict[str, float]:
+    time, vectors = read(folder / "startecho.dat")
+    columns = [vector(vectors, name, "startecho.dat") for name in ("v(outp)", "v(outn)", "v(reset)", "supply_current")]
+    return start_echo(time, *columns, FULL_SCALE_PEAK_V / 2)
+
+
 HEADROOM_BLOCKS = ("tia", "fvf", "pga", "s2d")
 
 
@@ -255,7 +261,7 @@ def headroom(folder: Path) -> dict[str, float]:
 
 
 BENCHES = {f.__name__: f for f in (ac18, noise18, thd6, power, test1m, settle, echo, burst, loops, startup,
-                                   psrr18, overload, powerup, headroom, release, tia.tia_bw)}
+                                   psrr18, overload, powerup, startecho, headroom, release, tia.tia_bw)}
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -48,3 +48,42 @@ def figures(main: tuple[float, float], reference: tuple[float, float], expected_
         "baseline_mv": main_baseline * 1e3,
         "reference_gain_error_db": float(20 * np.log10(reference_amplitude / expected_amplitude)),
     }
+
+
+# start-up with reset high, then one echo
+RESET_WINDOW_S = 3e-6
+START_ECHO_DELAY_S = 0.6e-6
+START_ECHO_FIT = (0.5e-6, 2.4e-6)
+START_CM_WINDOW = (0.1e-6, 0.55e-6)
+
+
+def start_echo(time: np.ndarray, outp: np.ndarray, outn: np.ndarray, reset: np.ndarray,
+               current: np.ndarray, expected_amplitude: float) -> dict[str, float]:
+    """Supply current over the last microseconds of reset, output common mode after the release,
+    and the gain of the echo that starts 0.6 us after it."""
+    edge = release_edge(time, reset)
+    if edge < RESET_WINDOW_S:
+        raise BenchDataError("reset is held for less than the current window")
+    echo = edge + START_ECHO_DELAY_S
+    if echo + START_ECHO_FIT[1] > time[-1]:
+        raise BenchDataError("the record ends before the echo does")
+
+    # stop short of the edge, whose switch charge moves the current
+    held = (time >= edge - RESET_WINDOW_S) & (time <= edge - 10e-9)
+    if np.count_nonzero(held) < 8:
+        raise BenchDataError("too few points in the reset window")
+    swing = float(current[held].max() - current[held].min())
+    mean = transient.mean_over(time, current, edge - RESET_WINDOW_S, edge - 10e-9)
+
+    output = outp - outn
+    amplitude = transient.tone_amplitude(time, output, ECHO_FREQUENCY_HZ, echo + START_ECHO_FIT[0],
+                                         echo + START_ECHO_FIT[1])
+    if amplitude <= 0:
+        raise BenchDataError("the echo amplitude is zero")
+    common = transient.mean_over(time, 0.5 * (outp + outn), edge + START_CM_WINDOW[0], edge + START_CM_WINDOW[1])
+    return {
+        "gain_error_db": float(20 * np.log10(amplitude / expected_amplitude)),
+        "idd_swing_ua": swing * 1e6,
+        "idd_reset_ma": mean * 1e3,
+        "out_cm_v": common,
+    }
