@@ -10,7 +10,8 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 BENCHES := ac18 noise18 thd6 power test1m settle echo burst loops startup psrr18 overload powerup \
 	headroom release model logic flow
 
-.PHONY: all typical check test signoff ctrl layout model deps clean settle-mismatch dcpoint datasheet
+.PHONY: all typical check test signoff ctrl layout model deps clean settle-mismatch startecho-crossings \
+	dcpoint datasheet
 
 all: ctrl
 
@@ -78,6 +79,11 @@ settle-mismatch: deps ctrl layout
 	@mkdir -p build/sweeps
 	signoff sim sweeps/settle_mismatch.toml settle --corner ss_cold --at gain_db=18 --samples 100 \
 	  --out build/sweeps/settle_mismatch 2>&1 | tee build/sweeps/settle_mismatch.log
+
+startecho-crossings: deps ctrl layout
+	@mkdir -p build/sweeps
+	signoff sim sweeps/startecho_crossings.toml startecho --at ramp_us=0.1,1,3,10 --samples 0 \
+	  --out build/sweeps/startecho_crossings 2>&1 | tee build/sweeps/startecho_crossings.log
 
 # What CI runs
 check: test signoff

@@ -51,9 +51,11 @@ let m_s2d_xc1 = (abs(@m.xr_s2d_xc1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.x
 let m_s2d_xc2 = (abs(@m.xr_s2d_xc2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xr_s2d_xc2.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1e3
 let m_s2d_xnb1 = (abs(@m.xr_s2d_xnb1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xr_s2d_xnb1.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
 let m_s2d_xnv = (abs(@m.xr_s2d_xnv.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xr_s2d_xnv.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
-let m_s2d_xkp = (abs(@m.xr_s2d_xkp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xr_s2d_xkp.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
-let m_s2d_xkn = (abs(@m.xr_s2d_xkn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xr_s2d_xkn.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+let m_s2d_xup = (abs(@m.xr_s2d_xup.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xr_s2d_xup.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
+let m_s2d_xun = (abs(@m.xr_s2d_xun.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xr_s2d_xun.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
+let m_s2d_xdp = (abs(@m.xr_s2d_xdp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xr_s2d_xdp.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+let m_s2d_xdn = (abs(@m.xr_s2d_xdn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xr_s2d_xdn.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
 set wr_singlescale
 set wr_vecnames
-wrdata headroom.dat m_tia_xtail m_tia_xpin m_tia_xpcm m_tia_xpcin m_tia_xpccm m_tia_xncin m_tia_xnccm m_tia_xnin m_tia_xncm m_tia_xntail m_tia_xnout m_tia_xpout m_fvf_xtop m_fvf_xm1 m_fvf_xmca m_fvf_xmcb m_fvf_xsy m_fvf_xsd m_fvf_xnp m_fvf_xm2a m_fvf_xm2b m_pga_xns m_pga_xnr m_pga_xtail m_pga_xps m_pga_xpr m_pga_xncs m_pga_xncr m_pga_xpcs m_pga_xpcr m_pga_xnpb m_pga_xppb m_pga_xppbc m_pga_xnpc m_pga_xpnc m_s2d_xnp m_s2d_xnn m_s2d_xpp m_s2d_xpn m_s2d_xnt m_s2d_xpc m_s2d_x2p m_s2d_x2n m_s2d_xlp m_s2d_xln m_s2d_xct1 m_s2d_xct2 m_s2d_xc1 m_s2d_xc2 m_s2d_xnb1 m_s2d_xnv m_s2d_xkp m_s2d_xkn
+wrdata headroom.dat m_tia_xtail m_tia_xpin m_tia_xpcm m_tia_xpcin m_tia_xpccm m_tia_xncin m_tia_xnccm m_tia_xnin m_tia_xncm m_tia_xntail m_tia_xnout m_tia_xpout m_fvf_xtop m_fvf_xm1 m_fvf_xmca m_fvf_xmcb m_fvf_xsy m_fvf_xsd m_fvf_xnp m_fvf_xm2a m_fvf_xm2b m_pga_xns m_pga_xnr m_pga_xtail m_pga_xps m_pga_xpr m_pga_xncs m_pga_xncr m_pga_xpcs m_pga_xpcr m_pga_xnpb m_pga_xppb m_pga_xppbc m_pga_xnpc m_pga_xpnc m_s2d_xnp m_s2d_xnn m_s2d_xpp m_s2d_xpn m_s2d_xnt m_s2d_xpc m_s2d_x2p m_s2d_x2n m_s2d_xlp m_s2d_xln m_s2d_xct1 m_s2d_xct2 m_s2d_xc1 m_s2d_xc2 m_s2d_xnb1 m_s2d_xnv m_s2d_xup m_s2d_xun m_s2d_xdp m_s2d_xdn
 .endc

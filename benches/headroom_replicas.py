@@ -26,7 +26,7 @@ BLOCKS = {
              "xppbc", "xnpc", "xpnc"]),
     "s2d": (["xboard", "xchip", "xcore", "xs2d", "xota"],
             ["xnp", "xnn", "xpp", "xpn", "xnt", "xpc", "x2p", "x2n", "xlp", "xln", "xct1", "xct2",
-             "xc1", "xc2", "xnb1", "xnv", "xkp", "xkn"]),
+             "xc1", "xc2", "xnb1", "xnv", "xup", "xun", "xdp", "xdn"]),
 }
 
 SOURCES = ["benches/board.spice", "circuits/jasecho.spice", "circuits/tia.spice", "circuits/fvf.spice",

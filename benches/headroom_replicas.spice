@@ -211,7 +211,7 @@ ed_s2d_xpc rd_s2d_xpc 0 xboard.xchip.xcore.xs2d.xota.tp 0 1
 eg_s2d_xpc rg_s2d_xpc 0 xboard.xchip.cm_i 0 1
 es_s2d_xpc rs_s2d_xpc 0 vdd 0 1
 eb_s2d_xpc rb_s2d_xpc 0 vdd 0 1
-xr_s2d_xpc rd_s2d_xpc rg_s2d_xpc rs_s2d_xpc rb_s2d_xpc sky130_fd_pr__pfet_01v8 w=99.2 l=0.5 nf=8 ad=14.38 as=17.98 pd=101.52 ps=126.9
+xr_s2d_xpc rd_s2d_xpc rg_s2d_xpc rs_s2d_xpc rb_s2d_xpc sky130_fd_pr__pfet_01v8 w=87 l=0.5 nf=8 ad=12.61 as=15.77 pd=89.32 ps=111.65
 ed_s2d_x2p rd_s2d_x2p 0 xboard.xchip.s2d_p 0 1
 eg_s2d_x2p rg_s2d_x2p 0 xboard.xchip.xcore.xs2d.xota.fp 0 1
 es_s2d_x2p rs_s2d_x2p 0 0 0 1
@@ -262,13 +262,23 @@ eg_s2d_xnv rg_s2d_xnv 0 xboard.xchip.xcore.ib_s2d 0 1
 es_s2d_xnv rs_s2d_xnv 0 0 0 1
 eb_s2d_xnv rb_s2d_xnv 0 0 0 1
 xr_s2d_xnv rd_s2d_xnv rg_s2d_xnv rs_s2d_xnv rb_s2d_xnv sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-ed_s2d_xkp rd_s2d_xkp 0 xboard.xchip.xcore.xs2d.xota.fp 0 1
-eg_s2d_xkp rg_s2d_xkp 0 xboard.xchip.xcore.ib_s2d 0 1
-es_s2d_xkp rs_s2d_xkp 0 0 0 1
-eb_s2d_xkp rb_s2d_xkp 0 0 0 1
-xr_s2d_xkp rd_s2d_xkp rg_s2d_xkp rs_s2d_xkp rb_s2d_xkp sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-ed_s2d_xkn rd_s2d_xkn 0 xboard.xchip.xcore.xs2d.xota.fn 0 1
-eg_s2d_xkn rg_s2d_xkn 0 xboard.xchip.xcore.ib_s2d 0 1
-es_s2d_xkn rs_s2d_xkn 0 0 0 1
-eb_s2d_xkn rb_s2d_xkn 0 0 0 1
-xr_s2d_xkn rd_s2d_xkn rg_s2d_xkn rs_s2d_xkn rb_s2d_xkn sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+ed_s2d_xup rd_s2d_xup 0 xboard.xchip.xcore.xs2d.xota.fp 0 1
+eg_s2d_xup rg_s2d_xup 0 xboard.xchip.cm_i 0 1
+es_s2d_xup rs_s2d_xup 0 vdd 0 1
+eb_s2d_xup rb_s2d_xup 0 vdd 0 1
+xr_s2d_xup rd_s2d_xup rg_s2d_xup rs_s2d_xup rb_s2d_xup sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+ed_s2d_xun rd_s2d_xun 0 xboard.xchip.xcore.xs2d.xota.fn 0 1
+eg_s2d_xun rg_s2d_xun 0 xboard.xchip.cm_i 0 1
+es_s2d_xun rs_s2d_xun 0 vdd 0 1
+eb_s2d_xun rb_s2d_xun 0 vdd 0 1
+xr_s2d_xun rd_s2d_xun rg_s2d_xun rs_s2d_xun rb_s2d_xun sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+ed_s2d_xdp rd_s2d_xdp 0 xboard.xchip.xcore.xs2d.xota.fp 0 1
+eg_s2d_xdp rg_s2d_xdp 0 xboard.xchip.xcore.xs2d.xota.cmdown 0 1
+es_s2d_xdp rs_s2d_xdp 0 0 0 1
+eb_s2d_xdp rb_s2d_xdp 0 0 0 1
+xr_s2d_xdp rd_s2d_xdp rg_s2d_xdp rs_s2d_xdp rb_s2d_xdp sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+ed_s2d_xdn rd_s2d_xdn 0 xboard.xchip.xcore.xs2d.xota.fn 0 1
+eg_s2d_xdn rg_s2d_xdn 0 xboard.xchip.xcore.xs2d.xota.cmdown 0 1
+es_s2d_xdn rs_s2d_xdn 0 0 0 1
+eb_s2d_xdn rb_s2d_xdn 0 0 0 1
+xr_s2d_xdn rd_s2d_xdn rg_s2d_xdn rs_s2d_xdn rb_s2d_xdn sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,6 +1,7 @@
 * s2d: single-ended to differential stage
 
 * OTA3: current-reuse first stage, common-source second stage, cmfb on the first-stage p tail
+* and on fp and fn directly
 .subckt s2d_ota inp inn lbp lbn cms lbcm_o lbcm_i vocm ib rst rst_b vblp vbln vdd vss
 
 * bias from ib
@@ -14,16 +15,21 @@ xpv vpg vpg vr vr sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=
 xnv vpg ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 10 uA
 
 * first stage, current reuse
-* The whole p tail hangs on the cmfb and two small sinks pull fp and fn down, so a low
-* output cm that starves the n pair cannot latch.
 xnp fp inp tn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ lvt, gm about 1 mS at 50 uA
 xnn fn inn tn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xpp fp gp tp tp sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ lvt, well at tail, gm about 0.6 mS
 xpn fn gn tp tp sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xnt tn ib vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ 100 uA, wide for low vdsat at 1.62 V
-xpc tp lbcm_i vdd vdd sky130_fd_pr__pfet_01v8 w=99.2 l=0.5 nf=8 ad=14.38 as=17.98 pd=101.52 ps=126.9 $ 6.2x xcd1, balanced at equal cmfb currents
-xkp fp ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 5 uA keep-alive
-xkn fn ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpc tp lbcm_i vdd vdd sky130_fd_pr__pfet_01v8 w=87 l=0.5 nf=8 ad=12.61 as=15.77 pd=89.32 ps=111.65 $ 5.4x xcd1, output cm centred on vocm over the corners
+
+* cmfb straight onto fp and fn
+* The inputs follow the output common mode and the p gates follow the inputs, so a railed
+* output cm takes one pair out: a high one starves the p tail, a low one cuts off the n pair.
+* The p tail alone then cannot bring it back. These push-pull legs can, whichever pair is out.
+xup fp lbcm_i vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 10 uA, up to 20 uA when the output cm is high
+xun fn lbcm_i vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xdp fp cmdown vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA, up to 20 uA when the output cm is low
+xdn fn cmdown vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pmos gates ac coupled, dc from vpg
 xcap gp inp sky130_fd_pr__cap_mim_m3_1 w=22.13 l=22.13 $ 1 pF, couples 0.9 of the input onto the p gate
@@ -55,6 +61,8 @@ xc1 lbcm_o cms tc1 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=2 ad=1.74 as=3.48
 xc2 cd2 vocm tc2 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 xcd1 lbcm_o lbcm_o vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 20 uA diode, pole far above the cm crossover
 xcd2 cd2 cd2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmd cmdown cd2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ copies the other branch for the down legs
+xnd cmdown cmdown vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * wire load, estimate
 cwfp fp vss 5f
@@ -62,6 +70,7 @@ cwfn fn vss 5f
 cwgp gp vss 5f
 cwgn gn vss 5f
 cwpb pb vss 10f
+cwcd cmdown vss 5f
 .ends s2d_ota
 
 .subckt s2d in ref outp outn lbp lbn lbcm_o lbcm_i vocm ib s2d_rst s2d_rst_b vblp vbln vdd vss

@@ -281,9 +281,9 @@ that those rows do not show. Each case below has a run or row that fails if it c
      - At 1.62 V OTA2's tail had 21 to 28 mV beyond Vdsat, its bias sink xnpc 18 mV, its input
        pair 46 mV at sf_cold. The S2D's CMFB tails had 23 mV at ss_hot, and its output common
        mode sat 27 mV below vocm at ff_hot.
-     - S2D: CMFB input pair three times wider and xpc at 99.2 um, which balances the CMFB at
-       nearly equal branch currents; the smallest margin is 98 mV and the output common mode is
-       within 11 mV of vocm. OTA2: open. A tail at 0.18 um and P cascodes on their own wells
+     - S2D: CMFB input pair three times wider and xpc sized so that the CMFB balances at nearly
+       equal branch currents; the smallest margin is 98 mV and the output common mode is within
+       11 mV of vocm. OTA2: open. A tail at 0.18 um and P cascodes on their own wells
        met the row at every corner (60.7 mV worst), but noise18's DC point at sf_cold then fell
        back to a transient one, so it was not taken in (doc/failures.md, three attempts).
      - headroom_s2d, and headroom_pga (signoff/pending), at every gain and corner
@@ -344,3 +344,9 @@ that those rows do not show. Each case below has a run or row that fails if it c
        date and commit; scipy dropped; the folder table completed; DR-4, DR-6 and the introduction
        rewritten.
      - README, this file
+   * - RV-11
+     - major
+     - At ff and 1.62 V OTA3 latched at vdd after power-up: its inputs and coupled P gates follow
+       the output common mode, starving the CMFB's P tail.
+     - CMFB push-pull legs onto fp and fn.
+     - startecho rows, signoff/crossed.toml

@@ -69,10 +69,14 @@ def start_echo(time: np.ndarray, outp: np.ndarray, outn: np.ndarray, reset: np.n
         raise BenchDataError("the record ends before the echo does")
 
     # stop short of the edge, whose switch charge moves the current
+    # The swing is taken about a straight-line fit, so that the bias filters' slow settling at
+    # the slow corners does not count as the oscillation that this figure is for.
     held = (time >= edge - RESET_WINDOW_S) & (time <= edge - 10e-9)
     if np.count_nonzero(held) < 8:
         raise BenchDataError("too few points in the reset window")
-    swing = float(current[held].max() - current[held].min())
+    offset = time[held] - time[held].mean()
+    residual = current[held] - np.polyval(np.polyfit(offset, current[held], 1), offset)
+    swing = float(residual.max() - residual.min())
     mean = transient.mean_over(time, current, edge - RESET_WINDOW_S, edge - 10e-9)
 
     output = outp - outn

@@ -10,8 +10,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from measure import spectrum
 from measure.wrdata import BenchDataError, read, vector
 
@@ -65,12 +63,11 @@ def transistor_fit(folder: Path) -> dict[str, float]:
     transimpedance18 = vector(vectors, "transimpedance", "passband18.dat")
     _, vectors = read(folder / "test_path.dat")
     r_test = fit.test_resistance(frequency, transimpedance18, vector(vectors, "test_gain", "test_path.dat")[0])
-    _, vectors = read(folder / "common_mode18.dat")
-    v_out_cm = float(np.real(vector(vectors, "common_mode", "common_mode18.dat")[0]))
     frequency, vectors = read(folder / "input_noise.dat")
     density = fit.noise_density(frequency, vector(vectors, "inoise_spectrum", "input_noise.dat"))
     time, vectors = read(folder / "swing.dat")
     v_swing = fit.swing(time, vector(vectors, "differential", "swing.dat"), 600e-9)
+    v_out_cm = fit.common_mode(time, vector(vectors, "common_mode", "swing.dat"), 400e-9, 590e-9)
     values = fit.parameters(passbands, density, r_test, v_swing, v_out_cm)
     values["transistor_f_high"] = passbands[18]["f_high_hz"]
     return values
@@ -110,6 +107,7 @@ def main() -> int:
         "rt6_kohm": abs(values["rt6"]) / 1e3,
         "f_low_khz": values["f_low"] / 1e3,
         "swing_v": values["v_swing"],
+        "out_cm_v": values["v_out_cm"],
         "r_test_kohm": values["r_test"] / 1e3,
         "noise_pa_rthz": values["i_noise"] * 1e12,
         "output_noise_mv": noise_rms * 1e3,

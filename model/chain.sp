@@ -1,4 +1,4 @@
-* model fit: passband at one gain, and at 18 dB the output common mode and the test path
+* model fit: passband at one gain, and at 18 dB the test path
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/circuits/jasecho.spice
@@ -24,8 +24,6 @@ ac dec 20 100 300meg
 .control
 let transimpedance = v(outp) - v(outn)
 wrdata passband@GAIN@.dat transimpedance
-let common_mode = (v(outp) + v(outn)) / 2
-wrdata common_mode@GAIN@.dat common_mode
 if @GAIN@ = 18
 
 * test path

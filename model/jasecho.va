@@ -1,5 +1,6 @@
 // Jasecho receive front end, behavioural model for system simulation.
-// Parameters hold at one corner; model/fit.py takes them from the transistor benches.
+// Parameters hold at one corner; model/fit.py takes them from the transistor benches, and the
+// defaults are its fit at tt.
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -10,21 +11,21 @@ module jasecho(in, test_in, outp, outn, gain1, gain0, reset, test_en, vdd, vss);
     electrical gain1_q, gain0_q, test_q, coupled, band;
 
     // mid-band transimpedance, (outp - outn) over the current into in
-    parameter real rt6 = -80e3;
-    parameter real rt12 = -160e3;
-    parameter real rt18 = -320e3;
+    parameter real rt6 = 81.2e3;
+    parameter real rt12 = 161e3;
+    parameter real rt18 = 322e3;
 
     // passband and swing
     parameter real f_low = 2e3 from (0:inf);
-    parameter real f_high = 58e6 from (0:inf);
-    parameter real v_swing = 0.6 from (0:inf);
+    parameter real f_high = 56.8e6 from (0:inf);
+    parameter real v_swing = 1.65 from (0:inf);
     parameter real v_out_cm = 0.9;
 
     // input, test path and noise
     parameter real in_cm_ratio = 0.45 from (0:1);
     parameter real r_in = 10 from (0:inf);
     parameter real r_test = 20e3 from (0:inf);
-    parameter real i_noise = 1.2e-12 from [0:inf);
+    parameter real i_noise = 1.26e-12 from [0:inf);
 
     // pins and latches
     parameter real r_out = 100 from (0:inf);

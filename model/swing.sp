@@ -1,4 +1,4 @@
-* model fit: output swing under five times full scale at 18 dB
+* model fit: output common mode, then the swing under five times full scale at 18 dB
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/circuits/jasecho.spice
@@ -21,6 +21,7 @@ set wr_vecnames
 save outp outn
 tran 1n 0.9u 0 2n
 let differential = v(outp) - v(outn)
-wrdata swing.dat differential
+let common_mode = (v(outp) + v(outn)) / 2
+wrdata swing.dat differential common_mode
 .endc
 .end

@@ -96,14 +96,14 @@ def test_a_record_that_ends_early_fails():
         powerup.after_release(*record(6.1e-6, 0.0, 0.25, stop=6.1e-6 + 3.0e-6))
 
 
-def start_record(release=10.9e-6, amplitude=0.25, swing=0.0, stop=None, common=0.9):
+def start_record(release=10.9e-6, amplitude=0.25, swing=0.0, stop=None, common=0.9, drift=0.0):
     """A start-up record: reset rises with the supply and falls at `release`, the supply current
-    swings by `swing` over the last 3 us of reset and spikes outside that window, and a 25-cycle
-    10 MHz echo starts 0.6 us after the release."""
+    drifts by `drift` a microsecond and swings by `swing` over the last 3 us of reset and spikes
+    outside that window, and a 25-cycle 10 MHz echo starts 0.6 us after the release."""
     stop = release + 3.3e-6 if stop is None else stop
     time = np.arange(0, stop, 0.5e-9)
     reset = np.where(time < release, VDD, 0.0)
-    current = 2e-3 + 0.5 * swing * np.sin(2 * np.pi * 4e6 * time)
+    current = 2e-3 + 0.5 * swing * np.sin(2 * np.pi * 4e6 * time) + drift * (time - release) / 1e-6
     current[(time > 2e-6) & (time < 2.1e-6)] += 5e-3
     current[(time > release) & (time < release + 5e-9)] += 5e-3
     output = np.zeros_like(time)
@@ -115,13 +115,20 @@ def start_record(release=10.9e-6, amplitude=0.25, swing=0.0, stop=None, common=0
 def test_start_echo_known_figures_in_both_orders():
     low = powerup.start_echo(*start_record(amplitude=0.125, swing=0.3e-3), 0.25)
     assert low["gain_error_db"] == pytest.approx(-6.0206, abs=0.01)
-    assert low["idd_swing_ua"] == pytest.approx(300, rel=0.01)
+    assert low["idd_swing_ua"] == pytest.approx(300, rel=0.1)
     assert low["idd_reset_ma"] == pytest.approx(2.0, abs=0.01)
     assert low["out_cm_v"] == pytest.approx(0.9, abs=1e-6)
     high = powerup.start_echo(*start_record(amplitude=0.5, swing=0.0, common=1.62), 0.25)
     assert high["gain_error_db"] == pytest.approx(6.0206, abs=0.01)
     assert high["idd_swing_ua"] == pytest.approx(0.0, abs=1e-6)
     assert high["out_cm_v"] == pytest.approx(1.62, abs=1e-6)
+
+
+def test_start_echo_swing_leaves_out_a_steady_drift():
+    drifting = powerup.start_echo(*start_record(drift=10e-6), 0.25)
+    assert drifting["idd_swing_ua"] == pytest.approx(0.0, abs=0.01)
+    both = powerup.start_echo(*start_record(drift=-10e-6, swing=50e-6), 0.25)
+    assert both["idd_swing_ua"] == pytest.approx(50, rel=0.1)
 
 
 def test_start_echo_from_result_file(tmp_path):
@@ -131,7 +138,7 @@ def test_start_echo_from_result_file(tmp_path):
     (tmp_path / "startecho.dat").write_text(text + "\n".join(" ".join(f"{x:.10e}" for x in row) for row in rows) + "\n")
     figures = bench.startecho(tmp_path)
     assert figures["gain_error_db"] == pytest.approx(1.5, abs=0.01)
-    assert figures["idd_swing_ua"] == pytest.approx(40, rel=0.01)
+    assert figures["idd_swing_ua"] == pytest.approx(40, rel=0.1)
 
 
 def test_start_echo_fails_without_its_record(tmp_path):

@@ -101,6 +101,14 @@ tia_test_strap_on_feedback by LVS. rtest_half_length was not caught, because its
 circuits/tia.spice no longer reaches a chain that simulates the extracted TIA; it stays listed as
 a miss.
 
+A third configuration, signoff/crossed.toml, holds the start-up with reset high at two crossings
+that the five corners do not reach: fast transistors with low resistors and capacitors at 1.62 V,
+0 and 27 C. Its bench, benches/startecho.sp, ramps the supply from 0 to vdd in 1 us with every
+node at 0 V and every pin level following vdd, releases reset 10 us after the supply reaches 90%,
+and sends a 25-cycle 10 MHz echo at half full scale and 18 dB 0.6 us later. The echo is held to the
+function row's 2 dB, and the supply current's peak-to-peak swing over the last 3 us of reset to
+20 uA. An S2D whose common-mode loop relaxes while reset is high swings it by about 1 mA.
+
 Every DC point with reset low is unique on this design: the bleeds take no bias current into
 their terminals, so the PGA's and S2D's summing nodes have no DC path but the bleed channel.
 The benches that solve DC points by direct iteration start from benches/dcpoint.spice, written by
@@ -187,8 +195,9 @@ installed on the build machine, and numpy and pytest from PyPI, which the Makefi
 | Command | What it does |
 |---|---|
 | `make typical` | the main job: builds the control logic and the TIA layout, then runs every bench once at the typical corner, all at once, printing every figure as each bench finishes |
-| `make check` | the tests: pytest on the measurement code, then `signoff run` whole on every configuration in signoff/ (jasecho.toml and tia.toml), then prints `signoff/pending` |
+| `make check` | the tests: pytest on the measurement code, then `signoff run` whole on every configuration in signoff/ (jasecho.toml, tia.toml and crossed.toml), then prints `signoff/pending` |
 | `make settle-mismatch` | settling over 100 mismatch samples at ss_cold and 18 dB, a longer sweep outside CI |
+| `make startecho-crossings` | the start-up echo bench at every crossing of tt, ss and ff with 1.62, 1.8 and 1.98 V and 0, 27 and 70 C, after ramps of 0.1, 1, 3 and 10 us, a longer sweep outside CI |
 | `make dcpoint` | writes benches/dcpoint.spice, the starting guesses of the DC points with reset low and high, from runs at ss_cold, tt and ff_hot; run it after a circuit change |
 | `make doc/tia_layout.png` | the layout picture, redrawn from build/layout/tia.gds |
 | `make model` | compiles model/jasecho.va with OpenVAF into build/model/ |
@@ -261,7 +270,7 @@ drawing's reset drives reached one floating gate of OTA1's N pair (doc/failures.
 | measure/ | the Python measurements that the benches call |
 | model/ | the Verilog-A model, its fit and the decks of the model bench |
 | tests/ | pytest tests of the measurements and the netlists; tests/cases holds their own input files, tests/faults the planted faults |
-| signoff/ | the sign-off configurations (jasecho.toml, tia.toml), the locked limits and the open items |
-| sweeps/ | configurations that run outside CI: the longer sweeps and the DC points behind benches/dcpoint.spice |
+| signoff/ | the sign-off configurations (jasecho.toml, tia.toml, crossed.toml), the locked limits and the open items |
+| sweeps/ | configurations that run outside CI: the longer sweeps (settling over mismatch, start-up at every crossing) and the DC points behind benches/dcpoint.spice |
 | doc/ | the datasheet and its curves, the design review table, the design failures, the run cost of the sign-off, the layout picture |
 | .ci/ | the CI script |

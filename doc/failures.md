@@ -511,3 +511,43 @@ between any copy and one bleed at 1 nA a unit, so a better copy will not do, and
 reset without the switch still left 7 mV at ss_cold. The gate needs a reset path that acts only
 after power-up, or a bleed whose gate recovers faster. The attempt was not taken in, and the
 powerup rows stay open.
+
+## The S2D latched at vdd after a power-up at ff and 1.62 V
+
+At fast transistors and 1.62 V a 1 us supply ramp with reset held high, released 10 us after 90%
+of vdd, left the chain without gain: the startecho bench (the chain with the extracted TIA) read
+-55.1 dB at ff_1v62_27 and -3.2 dB at ff_1v62_0 against 320 kOhm, with the supply current
+swinging 1.2 and 1.1 mA peak to peak over the last 3 us of reset. A copy of the deck that saved OTA3's nodes, and the same ramp on the bias
+cell and the S2D alone (both at ff_1v62_0), showed where. While reset was high the outputs,
+and through the reset switches the inputs, swung between 0.27 V and vdd at about 4 MHz, and
+vpg, the level that the reset switches put on the P gates, followed them from 0 to 1.6 V: its
+replica diode sinks only 10 uA, and each P gate couples 1 pF of input swing onto it. At release
+the outputs froze at vdd with the P gates 0.24 V (chain) and 0.6 V (S2D alone) above their level
+and the P tail in triode, so the CMFB, which acts on the P tail alone, had no path left to fp and
+fn while the N pair held them below the second stage's threshold.
+
+Attempt 1: 1.8 pF from vpg to vdd. The ramp then gave a clean reset and release at ff_1v62_0 on
+the S2D alone, but the state came back in normal operation. Both outputs tied to vdd through
+100 Ohm for 200 ns after the release stayed at vdd, with the inputs 0.25 V high through Cfs, the
+P gates 0.23 V above vpg and xpc at 64 mV of Vds. A low state exists as well: pulled below
+ground by 2 mA for 200 ns, the outputs stayed at 0.51 V with the N pair cut off. The CMFB could
+not turn xpc fully off there, because xc1's tail falls into triode at 1.62 V and xc1 still
+conducts near its threshold, so the 5 uA keep-alive sinks lost.
+
+Attempt 2: that capacitor, plus pull-up legs from lbcm onto fp and fn (10, 20 and 30 uA a side,
+xpc smaller by as much). Every ramp and both rail kicks recovered at ff_1v62_0. Without the
+capacitor the reset still oscillated and released into the 0.51 V state, where the new legs,
+still conducting a little, added to xpc's leftover current.
+
+Fix: push-pull legs. xup and xun copy lbcm at half of xcd1 (10 uA, 20 uA when the output common
+mode is high), and xdp and xdn, which replace the keep-alive sinks, copy the other CMFB branch
+through xmd and xnd (10 uA, 20 uA when it is low). xpc went from 99.2 to 87 um so that the CMFB
+still balances at equal branch currents. No capacitor on vpg is needed: with a path onto fp and
+fn in both directions the reset state is unique. On the bias cell and the S2D alone every
+crossing of tt, ss and ff with 1.62, 1.8 and 1.98 V and 0, 27 and 70 C gave a quiet reset (supply
+swing under 2 uA) and an output common mode within 6 mV of vdd/2 after ramps of 0.1, 1, 3 and
+10 us, and every one recovered from both kicks. On the chain with the extracted TIA startecho
+reads -1.42 dB at ff_1v62_0 and -1.30 dB at ff_1v62_27, with 1.9 and 1.3 uA of swing. OTA3's
+open-loop gain reads 60.3 dB at worst (ff_hot), pm_cmfb went from 58.8 to 58.2 degrees and pm_s2d
+from 60.7 to 60.6 degrees, both at ff_hot, and every row of signoff/jasecho.toml that was met
+still is.
