@@ -52,8 +52,8 @@ as SR-1 to SR-3.
        transducer at release, and its motional branch rings for about 400 ns.
      - No tie switch. Srf makes OTA1 a unity follower, which holds ``in`` at vcm_ref plus its own
        offset, so there is no step.
-     - settle; ``make settle-mismatch``, 100 samples at ss_cold and 18 dB (87.6 to 125.9 ns on
-       commit 4577f86)
+     - settle; ``make settle-mismatch``, 100 samples at ss_cold and 18 dB (88.1 to 125.6 ns on
+       commit 6ad14d5)
    * - DR-6
      - blocker
      - The gain and test latches hold while reset is low, so a DC solution with reset low lands

@@ -254,10 +254,18 @@ the CPU goes.
 
 `make settle-mismatch` runs the settle bench over 100 fixed-seed mismatch samples at ss_cold and
 18 dB, from sweeps/settle_mismatch.toml, which lies outside signoff/ so that CI does not run it.
-On the circuits of commit 4577f86 (run of 2026-12-20, schematic blocks and the extracted TIA) it
-read 87.6 to 125.9 ns, mean 101.6 ns, and every sample settled within 400 ns. With the first TIA
+On the circuits of commit 6ad14d5 (run of 2026-12-21, schematic blocks and the extracted TIA) it
+read 88.1 to 125.6 ns, mean 101.3 ns, and every sample settled within 400 ns. With the first TIA
 drawing (commit 458de68) it read 206 to 519 ns and 17 samples took longer than 400 ns: that
 drawing's reset drives reached one floating gate of OTA1's N pair (doc/failures.md).
+
+`make startecho-crossings` runs the start-up echo bench of signoff/crossed.toml, with both its
+rows, at every crossing of tt, ss and ff transistors (resistors and capacitors high at ss and
+low at ff) with 1.62, 1.8 and 1.98 V and 0, 27 and 70 C, after ramps of 0.1, 1, 3 and 10 us, from
+sweeps/startecho_crossings.toml. On the circuits of commit 6ad14d5 (run of 2026-12-21, schematic
+blocks and the extracted TIA) all 108 runs met both rows: the echo gain error read -1.42 to +0.97 dB,
+the supply current swung by at most 10.0 uA about its trend in the last 3 us of reset, and the
+output common mode after the release sat -6.0 to +4.9 mV from vdd/2.
 
 ## Layout of the repository
 

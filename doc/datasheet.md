@@ -38,10 +38,14 @@ feedback resistor, so the gain can be checked on the wafer without a transducer.
 ## Reset and power-up
 
 Hold reset high while the supply ramps up, and release it at least 10 us after the supply has
-reached 90% (the start-up time below). The mode pins may change only while reset is high. After
-the falling edge the output settles to within 2 mV in at most 400 ns, and the chain is ready for
-echoes. A ramp with reset held low is not yet supported: one short reset pulse after such a ramp
-does not bring the chain into normal operation (the power-up rows in signoff/pending).
+reached 90% (the start-up time below). The mode pins may change only while reset is high. After the
+falling edge the output settles to within 2 mV in at most 400 ns, and the chain is ready for
+echoes. Held this way, supply ramps of 0.1 to 10 us leave a working chain at every crossing of
+typical, slow and fast transistors with 1.62, 1.8 and 1.98 V and 0, 27 and 70 C: the echo gain was
+within 1.5 dB of its design value 0.6 us after the release in each of those 108 runs (`make
+startecho-crossings` on commit 6ad14d5, every block from its schematic but the TIA, which is
+extracted). A ramp with reset held low is not yet supported: one short reset pulse after such a
+ramp does not bring the chain into normal operation (the power-up rows in signoff/pending).
 
 ## Electrical characteristics
 

@@ -550,4 +550,6 @@ swing under 2 uA) and an output common mode within 6 mV of vdd/2 after ramps of 
 reads -1.42 dB at ff_1v62_0 and -1.30 dB at ff_1v62_27, with 1.9 and 1.3 uA of swing. OTA3's
 open-loop gain reads 60.3 dB at worst (ff_hot), pm_cmfb went from 58.8 to 58.2 degrees and pm_s2d
 from 60.7 to 60.6 degrees, both at ff_hot, and every row of signoff/jasecho.toml that was met
-still is.
+still is. `make startecho-crossings` (commit 6ad14d5) met both rows in all 108 runs of the whole
+chain: every crossing of tt, ss and ff with 1.62, 1.8 and 1.98 V and 0, 27 and 70 C, after ramps
+of 0.1, 1, 3 and 10 us, with an echo gain error of -1.42 to +0.97 dB and at most 10.0 uA of swing.
