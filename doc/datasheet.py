@@ -35,7 +35,8 @@ TABLE = [
     ("bw_low18", "Lower -3 dB point, 18 dB", "kHz", 2),
     ("gain18_mismatch", "Mid-band transimpedance, 18 dB, 100 mismatch samples at ss_cold and ss_hot", "kOhm", 0),
     ("noise18", "Input noise, 1 to 16 MHz, 18 dB", "nA rms", 2),
-    ("thd6", "THD, 1 Vpp at 10 MHz, 6 dB", "dBc", 1),
+    ("thd6", "THD, 1 Vpp at 10 MHz, 6 dB (fails the -40 dBc limit at the fs corner at 70 C, at 1.62 and "
+             "1.8 V)", "dBc", 1),
     ("test_gain", "Test-path gain error at 1 MHz", "dB", 2),
     ("settle", "Settling to 2 mV after reset", "ns", 0),
     ("function", "Echo gain error", "dB", 2),
@@ -147,9 +148,13 @@ def characteristics(values_csv: Path, run: str) -> str:
             except ValueError:
                 raise BenchDataError(f"{values_csv}: unreadable value in {row}") from None
     lines = [MARK_BEGIN, "",
-             f"Over the five corners unless noted, from the sign-off run of {run}. The TIA is simulated from its",
-             "extracted layout and every other block from its schematic; the last two rows come from the",
-             "model fitted at each corner.", "",
+             "Over the five corners of the specification unless noted: tt (typical transistors, resistors",
+             "and capacitors, 1.8 V, 27 C), ss_cold and ss_hot (slow transistors, high resistors and",
+             "capacitors, 1.62 V, 0 and 70 C), sf_cold (fast NMOS and slow PMOS, high resistors and",
+             "capacitors, 1.62 V, 0 C) and ff_hot (fast transistors, low resistors and capacitors, 1.98 V,",
+             f"70 C). The figures come from the sign-off run of {run}. The TIA is simulated from its",
+             "extracted layout and every other block from its schematic, and the last two rows come from",
+             "the model fitted at each corner.", "",
              "| Parameter | Min | Typ (tt) | Max | Unit |", "|---|---|---|---|---|"]
     for name, label, unit, digits in TABLE:
         if name not in found:

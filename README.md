@@ -58,7 +58,7 @@ minimum, typical and maximum over the corners, and its curves.
 | Passband yield over 100 mismatch samples | at least 0.98 | | 1.00 | ss_cold and ss_hot | 200 runs | extracted TIA |
 | Mid-band gain of every mismatch sample (own row) | 254 to 403 kOhm |  | 372 | ss_hot sample 34 | 200 runs | extracted TIA |
 | Input noise at 18 dB, 1 to 16 MHz | at most 8 nA | 4.86 | 5.49 | ff_hot | 5 runs | extracted TIA |
-| THD at 6 dB, 1 Vpp, 10 MHz | at most -40 dBc | -57.7 | -43.8 | sf_cold | 5 runs | extracted TIA |
+| THD at 6 dB, 1 Vpp, 10 MHz (fails the -40 dBc limit at the fs corner at 70 C, at 1.62 and 1.8 V) | at most -40 dBc | -57.7 | -43.8 | sf_cold | 5 runs | extracted TIA |
 | Power | at most 5.5 mW | 3.90 | | | 1 run | extracted TIA |
 | Test-path gain error at 1 MHz | -0.5 to 0.5 dB | 0.0174, 0.0195, 0.0249 | 0.0486 | ff_hot gain_db=6 | 15 runs | extracted TIA |
 | Settling after reset | at most 400 ns | 45.7, 46.9, 68.6 | 138 | sf_cold gain_db=18 | 15 runs | extracted TIA |

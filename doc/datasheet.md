@@ -51,9 +51,13 @@ ramp does not bring the chain into normal operation (the power-up rows in signof
 
 <!-- characteristics: written by doc/datasheet.py, do not edit by hand -->
 
-Over the five corners unless noted, from the sign-off run of 2026-12-20, commit 4577f86. The TIA is simulated from its
-extracted layout and every other block from its schematic; the last two rows come from the
-model fitted at each corner.
+Over the five corners of the specification unless noted: tt (typical transistors, resistors
+and capacitors, 1.8 V, 27 C), ss_cold and ss_hot (slow transistors, high resistors and
+capacitors, 1.62 V, 0 and 70 C), sf_cold (fast NMOS and slow PMOS, high resistors and
+capacitors, 1.62 V, 0 C) and ff_hot (fast transistors, low resistors and capacitors, 1.98 V,
+70 C). The figures come from the sign-off run of 2026-12-20, commit 4577f86. The TIA is simulated from its
+extracted layout and every other block from its schematic, and the last two rows come from
+the model fitted at each corner.
 
 | Parameter | Min | Typ (tt) | Max | Unit |
 |---|---|---|---|---|
@@ -62,7 +66,7 @@ model fitted at each corner.
 | Lower -3 dB point, 18 dB | 1.23 | 2.00 | 3.37 | kHz |
 | Mid-band transimpedance, 18 dB, 100 mismatch samples at ss_cold and ss_hot | 356 |  | 372 | kOhm |
 | Input noise, 1 to 16 MHz, 18 dB | 4.44 | 4.86 | 5.49 | nA rms |
-| THD, 1 Vpp at 10 MHz, 6 dB | -57.7 | -57.7 | -43.8 | dBc |
+| THD, 1 Vpp at 10 MHz, 6 dB (fails the -40 dBc limit at the fs corner at 70 C, at 1.62 and 1.8 V) | -57.7 | -57.7 | -43.8 | dBc |
 | Test-path gain error at 1 MHz | -0.04 | 0.02 to 0.02 | 0.05 | dB |
 | Settling to 2 mV after reset | 46 | 46 to 69 | 138 | ns |
 | Echo gain error | -1.14 | -0.12 to 0.05 | 1.25 | dB |
