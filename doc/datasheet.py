@@ -152,9 +152,9 @@ def characteristics(values_csv: Path, run: str) -> str:
              "and capacitors, 1.8 V, 27 C), ss_cold and ss_hot (slow transistors, high resistors and",
              "capacitors, 1.62 V, 0 and 70 C), sf_cold (fast NMOS and slow PMOS, high resistors and",
              "capacitors, 1.62 V, 0 C) and ff_hot (fast transistors, low resistors and capacitors, 1.98 V,",
-             f"70 C). The figures come from the sign-off run of {run}. The TIA is simulated from its",
-             "extracted layout and every other block from its schematic, and the last two rows come from",
-             "the model fitted at each corner.", "",
+             f"70 C). The figures come from the sign-off run of {run}.",
+             "The TIA is simulated from its extracted layout and every other block from its schematic,",
+             "and the last two rows come from the model fitted at each corner.", "",
              "| Parameter | Min | Typ (tt) | Max | Unit |", "|---|---|---|---|---|"]
     for name, label, unit, digits in TABLE:
         if name not in found:

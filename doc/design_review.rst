@@ -283,9 +283,10 @@ that those rows do not show. Each case below has a run or row that fails if it c
        mode sat 27 mV below vocm at ff_hot.
      - S2D: CMFB input pair three times wider and xpc sized so that the CMFB balances at nearly
        equal branch currents; the smallest margin is 98 mV and the output common mode is within
-       11 mV of vocm. OTA2: open. A tail at 0.18 um and P cascodes on their own wells
-       met the row at every corner (60.7 mV worst), but noise18's DC point at sf_cold then fell
-       back to a transient one, so it was not taken in (doc/failures.md, three attempts).
+       6 mV of vocm at the five corners (model bench, CI run of commit 05b6ef0). OTA2: open. A
+       tail at 0.18 um and P cascodes on their own wells met the row at every corner (60.7 mV
+       worst), but noise18's DC point at sf_cold then fell back to a transient one, so it was
+       not taken in (doc/failures.md, three attempts).
      - headroom_s2d, and headroom_pga (signoff/pending), at every gain and corner
    * - RV-6
      - minor

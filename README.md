@@ -41,9 +41,10 @@ main curves, is [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
-The figures below come from a complete `.ci/run` in a clean clone of commit 4577f86 on
-2026-12-20, which ran `signoff run` on both configurations; its verdicts were SIGNOFF OPEN for
-both, with every failing row listed in signoff/pending. The source column says what was
+The figures below come from a complete `.ci/run` in a clean clone of commit 05b6ef0 on
+2026-12-21, which ran `signoff run` on all three configurations. Its verdicts were SIGNOFF OPEN
+for jasecho.toml and tia.toml, with every failing row listed in signoff/pending, and SIGNOFF PASS
+for crossed.toml. The source column says what was
 simulated: "extracted TIA" is the chain with the TIA core from its extracted layout and every
 other block from its schematic with junction areas and estimated wire loads; "model" rows come
 from model/jasecho.va fitted at each corner; the logic rows come from Icarus on the RTL and from
@@ -54,37 +55,37 @@ minimum, typical and maximum over the corners, and its curves.
 | Row | Limit | Typical (tt) | Worst | Where | Runs | Source |
 |---|---|---|---|---|---|---|
 | Lower -3 dB point at 18 dB | at most 1 MHz | 0.002 | 0.00337 | ff_hot | 5 runs | extracted TIA |
-| Upper -3 dB point at 18 dB | at least 16 MHz | 57.3 | 40.3 | ss_cold | 5 runs | extracted TIA |
+| Upper -3 dB point at 18 dB | at least 16 MHz | 56.8 | 39.9 | ss_cold | 5 runs | extracted TIA |
 | Passband yield over 100 mismatch samples | at least 0.98 | | 1.00 | ss_cold and ss_hot | 200 runs | extracted TIA |
 | Mid-band gain of every mismatch sample (own row) | 254 to 403 kOhm |  | 372 | ss_hot sample 34 | 200 runs | extracted TIA |
-| Input noise at 18 dB, 1 to 16 MHz | at most 8 nA | 4.86 | 5.49 | ff_hot | 5 runs | extracted TIA |
-| THD at 6 dB, 1 Vpp, 10 MHz (fails the -40 dBc limit at the fs corner at 70 C, at 1.62 and 1.8 V) | at most -40 dBc | -57.7 | -43.8 | sf_cold | 5 runs | extracted TIA |
-| Power | at most 5.5 mW | 3.90 | | | 1 run | extracted TIA |
-| Test-path gain error at 1 MHz | -0.5 to 0.5 dB | 0.0174, 0.0195, 0.0249 | 0.0486 | ff_hot gain_db=6 | 15 runs | extracted TIA |
-| Settling after reset | at most 400 ns | 45.7, 46.9, 68.6 | 138 | sf_cold gain_db=18 | 15 runs | extracted TIA |
-| Echo gain error, typical | -1 to 1 dB | 0.0544, -0.0179, -0.124 | -0.124 | tt gain_db=18 | 3 runs | extracted TIA |
-| Echo gain error, every corner | -2 to 2 dB | 0.0544, -0.0179, -0.124 | 1.25 | ss_hot gain_db=6 | 15 runs | extracted TIA |
-| Phase margin, TIA | at least 45 deg | 64.2 | 50.5 | ff_hot | 5 runs | extracted TIA |
+| Input noise at 18 dB, 1 to 16 MHz | at most 8 nA | 4.87 | 5.49 | ff_hot | 5 runs | extracted TIA |
+| THD at 6 dB, 1 Vpp, 10 MHz (fails the -40 dBc limit at the fs corner at 70 C, at 1.62 and 1.8 V) | at most -40 dBc | -57.1 | -43.7 | sf_cold | 5 runs | extracted TIA |
+| Power | at most 5.5 mW | 3.95 | | | 1 run | extracted TIA |
+| Test-path gain error at 1 MHz | -0.5 to 0.5 dB | 0.0172, 0.0192, 0.0246 | 0.0481 | ff_hot gain_db=6 | 15 runs | extracted TIA |
+| Settling after reset | at most 400 ns | 45.7, 47.0, 68.6 | 138 | sf_cold gain_db=18 | 15 runs | extracted TIA |
+| Echo gain error, typical | -1 to 1 dB | 0.0497, -0.0217, -0.130 | -0.130 | tt gain_db=18 | 3 runs | extracted TIA |
+| Echo gain error, every corner | -2 to 2 dB | 0.0497, -0.0217, -0.130 | 1.24 | ss_hot gain_db=6 | 15 runs | extracted TIA |
+| Phase margin, TIA | at least 45 deg | 64.2 | 50.6 | ff_hot | 5 runs | extracted TIA |
 | Phase margin, FVF | at least 45 deg | 64.6 | 58.4 | ff_hot | 5 runs | extracted TIA |
-| Phase margin, PGA | at least 45 deg | 78.2, 74.2, 69.9 | 65 | ff_hot gain_db=18 | 15 runs | extracted TIA |
-| Phase margin, S2D | at least 45 deg | 62.5 | 60.7 | ff_hot | 5 runs | extracted TIA |
-| Phase margin, CMFB | at least 45 deg | 61.1 | 58.8 | ff_hot | 5 runs | extracted TIA |
-| Start-up current | at least 1 mA | 2.17, 2.17 | 1.46 | sf_cold ramp_us=1 | 10 runs | extracted TIA |
-| Start-up time | at most 10 us | 5.09, 1.2 | 7.11 | sf_cold ramp_us=1 | 10 runs | extracted TIA |
-| Baseline after a 5 us full-scale burst (own row) | -10 to 10 mV | -0.206 | -3.99 | ss_cold | 5 runs | extracted TIA |
+| Phase margin, PGA | at least 45 deg | 78.2, 74.2, 69.8 | 64.9 | ff_hot gain_db=18 | 15 runs | extracted TIA |
+| Phase margin, S2D | at least 45 deg | 62.2 | 60.6 | ff_hot | 5 runs | extracted TIA |
+| Phase margin, CMFB | at least 45 deg | 60.4 | 58.2 | ff_hot | 5 runs | extracted TIA |
+| Start-up current | at least 1 mA | 2.19, 2.19 | 1.48 | sf_cold ramp_us=1 | 10 runs | extracted TIA |
+| Start-up time | at most 10 us | 5.04, 1.15 | 7.10 | sf_cold ramp_us=1 | 10 runs | extracted TIA |
+| Baseline after a 5 us full-scale burst (own row) | -10 to 10 mV | -0.298 | -4.12 | ss_cold | 5 runs | extracted TIA |
 | Supply rejection at 18 dB (own row) | at least 26 dB | -18.5 | -18.8 | sf_cold | 5 runs | extracted TIA |
-| Baseline 2 us after a 5x overload (own row) | -10 to 10 mV | -442 | -717 | ff_hot | 5 runs | extracted TIA |
-| Gain change after a 5x overload (own row) | -1 to 1 dB | -0.0029 | -0.00707 | ff_hot | 5 runs | extracted TIA |
-| Gain after power-up with reset low (own row) | -1 to 1 dB | -61.2, -81 | -81 | tt ramp_us=20 | 10 runs | extracted TIA |
-| Baseline after power-up with reset low (own row) | -10 to 10 mV | 2.29, 2.29 | -275 | ss_hot ramp_us=1 | 10 runs | extracted TIA |
-| Saturation margin, OTA1 (own row) | at least 50 mV | 72.1, 72.1, 72.1 | 61 | sf_cold gain_db=12 | 15 runs | extracted TIA |
-| Saturation margin, OTA2 (own row) | at least 50 mV | 64.7, 64.7, 64.7 | 17.6 | ss_hot gain_db=12 | 15 runs | extracted TIA |
-| Saturation margin, OTA3 and CMFB (own row) | at least 50 mV | 167, 167, 167 | 101 | ss_hot gain_db=12 | 15 runs | extracted TIA |
+| Baseline 2 us after a 5x overload (own row) | -10 to 10 mV | -549 | -729 | ff_hot | 5 runs | extracted TIA |
+| Gain change after a 5x overload (own row) | -1 to 1 dB | -0.00697 | -0.00702 | ss_hot | 5 runs | extracted TIA |
+| Gain after power-up with reset low (own row) | -1 to 1 dB | -62.7, -81.0 | -97.8 | ss_cold ramp_us=1 | 10 runs | extracted TIA |
+| Baseline after power-up with reset low (own row) | -10 to 10 mV | 2.36, 2.35 | -276 | ss_hot ramp_us=1 | 10 runs | extracted TIA |
+| Saturation margin, OTA1 (own row) | at least 50 mV | 72.1, 72.1, 72.1 | 61.0 | sf_cold | 15 runs | extracted TIA |
+| Saturation margin, OTA2 (own row) | at least 50 mV | 64.7, 64.7, 64.7 | 17.6 | ss_hot | 15 runs | extracted TIA |
+| Saturation margin, OTA3 and CMFB (own row) | at least 50 mV | 178, 178, 178 | 101 | ss_hot | 15 runs | extracted TIA |
 | Gap between switch releases (own row) | at least 20 ns | 32.8 | 24.6 | ff_hot | 5 runs | extracted TIA |
 | N to P skew of a switch drive (own row) | at most 0.25 ns | 0.039 | 0.121 | ss_cold | 5 runs | extracted TIA |
-| Model's band against the transistors' | -10 to 10 % | -0.38 | -0.507 | ff_hot | 5 runs | model and extracted |
-| Model's upper -3 dB point at 18 dB (own row) | at least 16 MHz | 57.1 | 40.2 | ss_cold | 5 runs | model |
-| SNR at full scale, 18 dB (stretch) | at least 44 dB | 47 | 45.8 | ss_hot | 5 runs | model |
+| Model's band against the transistors' | -10 to 10 % | -0.374 | -0.498 | ff_hot | 5 runs | model and extracted |
+| Model's upper -3 dB point at 18 dB (own row) | at least 16 MHz | 56.6 | 39.8 | ss_cold | 5 runs | model |
+| SNR at full scale, 18 dB (stretch) | at least 44 dB | 47.0 | 45.9 | ss_hot | 5 runs | model |
 | Logic testbench failures | 0 | 0 | 0 | | 1 run | Icarus, RTL |
 | Outputs unknown after reset | 0 | 0 | 0 | | 1 run | Icarus, RTL |
 | Routing violations of the logic | 0 | 0 | 0 | | 1 run | OpenROAD |
@@ -93,9 +94,11 @@ minimum, typical and maximum over the corners, and its curves.
 | Setup slack, fast corner | at least 0 ns | 1.65 | 1.65 | | 1 run | OpenROAD |
 | Hold slack, fast corner | at least 0 ns | 0.609 | 0.609 | | 1 run | OpenROAD |
 | TIA alone, closed-loop bandwidth (tia.toml) | at least 60 MHz | 72.2 | 53.9 | ss_hot | 5 runs | extracted TIA alone |
+| Echo gain error after a start-up with reset high (crossed.toml) | -2 to 2 dB | | -1.42 | ff_1v62_0 | 2 runs | extracted TIA |
+| Supply current swing, last 3 us of reset (crossed.toml) | at most 20 uA | | 1.19 | ff_1v62_0 | 2 runs | extracted TIA |
 
 In the same run every planted fault but one was caught: pga_sel12_on_plate6 by the test-path
-row (-20.0 dB at ss_cold and 12 dB), s2d_compensation_tenfold by the model's band (5.4 MHz at
+row (-100.7 dB at ss_cold and 12 dB), s2d_compensation_tenfold by the model's band (5.26 MHz at
 sf_cold), ctrl_sel6_from_gain0 by the logic bench (84 failures), and the drawn slip
 tia_test_strap_on_feedback by LVS. rtest_half_length was not caught, because its patch to
 circuits/tia.spice no longer reaches a chain that simulates the extracted TIA; it stays listed as
@@ -124,7 +127,7 @@ The rows that are not met yet are listed in `signoff/pending`, which CI prints, 
 best figure, and the attempts behind them are in doc/failures.md. They are the supply rejection
 (psrr18), the baseline after an overload, the power-up with reset held low, OTA2's headroom at
 1.62 V and the TIA's own bandwidth at the slow corners. The overload baseline is worse with the
-new bleed than with the first one (-717 mV against -59 mV at ff_hot), which traded it for a
+new bleed than with the first one (-729 mV against -59 mV at ff_hot), which traded it for a
 unique DC point.
 
 ![TIA core](doc/tia_layout.png)
@@ -214,7 +217,10 @@ drawing, started beside it on two other cores, took 45 minutes and 87.9 CPU-minu
 earlier pair of such runs 1b43c48 took 80.6 against 90.5 for commit 59a4026. On all eight cores
 `.ci/run` of 4577f86 took 10 minutes and 60.5 CPU-minutes, and those of commits 2a11a01 and
 4c7ebfc, whose circuits and benches are the same, 11.5 minutes and 73.4 CPU-minutes, and
-12.3 minutes and 77.4 CPU-minutes.
+12.3 minutes and 77.4 CPU-minutes. With the S2D's push-pull CMFB legs and crossed.toml, `.ci/run` of
+commit 05b6ef0 in a clean clone on all eight cores of an otherwise idle machine (2026-12-21) took
+13.8 minutes and 64.7 CPU-minutes (61.5 user, 3.2 sys). crossed.toml's two start-up runs take
+about 45 s of CPU each.
 
 CPU time on this machine depends on how many runs share it and on the host: the same deck took
 12.6 s of CPU alone and 19.3 s with eight copies running, and on all eight cores `.ci/run` took

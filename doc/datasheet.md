@@ -55,26 +55,26 @@ Over the five corners of the specification unless noted: tt (typical transistors
 and capacitors, 1.8 V, 27 C), ss_cold and ss_hot (slow transistors, high resistors and
 capacitors, 1.62 V, 0 and 70 C), sf_cold (fast NMOS and slow PMOS, high resistors and
 capacitors, 1.62 V, 0 C) and ff_hot (fast transistors, low resistors and capacitors, 1.98 V,
-70 C). The figures come from the sign-off run of 2026-12-20, commit 4577f86. The TIA is simulated from its
-extracted layout and every other block from its schematic, and the last two rows come from
-the model fitted at each corner.
+70 C). The figures come from the sign-off run of 2026-12-21, commit 05b6ef0.
+The TIA is simulated from its extracted layout and every other block from its schematic,
+and the last two rows come from the model fitted at each corner.
 
 | Parameter | Min | Typ (tt) | Max | Unit |
 |---|---|---|---|---|
-| Supply power (tt only) | 3.90 | 3.90 | 3.90 | mW |
-| Upper -3 dB point, 18 dB | 40.3 | 57.3 | 78.1 | MHz |
+| Supply power (tt only) | 3.95 | 3.95 | 3.95 | mW |
+| Upper -3 dB point, 18 dB | 39.9 | 56.8 | 77.3 | MHz |
 | Lower -3 dB point, 18 dB | 1.23 | 2.00 | 3.37 | kHz |
 | Mid-band transimpedance, 18 dB, 100 mismatch samples at ss_cold and ss_hot | 356 |  | 372 | kOhm |
-| Input noise, 1 to 16 MHz, 18 dB | 4.44 | 4.86 | 5.49 | nA rms |
-| THD, 1 Vpp at 10 MHz, 6 dB (fails the -40 dBc limit at the fs corner at 70 C, at 1.62 and 1.8 V) | -57.7 | -57.7 | -43.8 | dBc |
+| Input noise, 1 to 16 MHz, 18 dB | 4.44 | 4.87 | 5.49 | nA rms |
+| THD, 1 Vpp at 10 MHz, 6 dB (fails the -40 dBc limit at the fs corner at 70 C, at 1.62 and 1.8 V) | -57.3 | -57.1 | -43.7 | dBc |
 | Test-path gain error at 1 MHz | -0.04 | 0.02 to 0.02 | 0.05 | dB |
 | Settling to 2 mV after reset | 46 | 46 to 69 | 138 | ns |
-| Echo gain error | -1.14 | -0.12 to 0.05 | 1.25 | dB |
-| Start-up time | 1.00 | 1.20 to 5.09 | 7.11 | us |
+| Echo gain error | -1.15 | -0.13 to 0.05 | 1.24 | dB |
+| Start-up time | 0.95 | 1.15 to 5.04 | 7.10 | us |
 | Supply rejection, 18 dB | -18.8 | -18.5 | -18.1 | dB |
-| Baseline shift after a full-scale burst | -4.0 | -0.2 | 3.0 | mV |
-| Model bandwidth error | -0.51 | -0.38 | -0.26 | % |
-| SNR at full scale, model | 45.8 | 47.0 | 47.0 | dB |
+| Baseline shift after a full-scale burst | -4.1 | -0.3 | 3.0 | mV |
+| Model bandwidth error | -0.50 | -0.37 | -0.26 | % |
+| SNR at full scale, model | 45.9 | 47.0 | 47.0 | dB |
 
 <!-- end of characteristics -->
 
