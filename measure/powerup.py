@@ -68,7 +68,7 @@ def start_echo(time: np.ndarray, outp: np.ndarray, outn: np.ndarray, reset: np.n
     if echo + START_ECHO_FIT[1] > time[-1]:
         raise BenchDataError("the record ends before the echo does")
 
-    # stop short of the edge, whose switch charge moves the current
+    # supply current, stopping short of the edge's switch charge
     # The swing is taken about a straight-line fit, so that the bias filters' slow settling at
     # the slow corners does not count as the oscillation that this figure is for.
     held = (time >= edge - RESET_WINDOW_S) & (time <= edge - 10e-9)
