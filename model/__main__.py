@@ -10,7 +10,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from measure import spectrum
+from measure import spectrum, transient
 from measure.wrdata import BenchDataError, read, vector
 
 from . import fit
@@ -67,7 +67,7 @@ def transistor_fit(folder: Path) -> dict[str, float]:
     density = fit.noise_density(frequency, vector(vectors, "inoise_spectrum", "input_noise.dat"))
     time, vectors = read(folder / "swing.dat")
     v_swing = fit.swing(time, vector(vectors, "differential", "swing.dat"), 600e-9)
-    v_out_cm = fit.common_mode(time, vector(vectors, "common_mode", "swing.dat"), 400e-9, 590e-9)
+    v_out_cm = transient.mean_over(time, vector(vectors, "common_mode", "swing.dat"), 400e-9, 590e-9)
     values = fit.parameters(passbands, density, r_test, v_swing, v_out_cm)
     values["transistor_f_high"] = passbands[18]["f_high_hz"]
     return values
@@ -120,6 +120,6 @@ def main() -> int:
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except BenchDataError as error:
+    except (BenchDataError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

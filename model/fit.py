@@ -48,14 +48,6 @@ def swing(time: np.ndarray, differential: np.ndarray, start_s: float) -> float:
     return float(np.max(np.abs(differential[late])))
 
 
-def common_mode(time: np.ndarray, common: np.ndarray, start_s: float, stop_s: float) -> float:
-    """Output common mode, the mean over a quiet window before the overload (V)."""
-    window = (time >= start_s) & (time <= stop_s)
-    if np.count_nonzero(window) < 2:
-        raise BenchDataError(f"the run has no points from {start_s:g} to {stop_s:g} s")
-    return float(np.mean(common[window]))
-
-
 def parameters(passbands: dict[int, dict[str, float]], density: float, r_test: float,
                v_swing: float, v_out_cm: float) -> dict[str, float]:
     """Model parameters; the poles are those at 18 dB."""

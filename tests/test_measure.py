@@ -294,3 +294,12 @@ def test_loops_fails_without_a_result_file(tmp_path, monkeypatch, gain):
         monkeypatch.setenv("SIGNOFF_GAIN_DB", gain)
     with pytest.raises(BenchDataError):
         bench.loops(tmp_path)
+
+
+def test_mean_over_reads_only_its_window():
+    time = np.linspace(0, 1e-6, 1001)
+    common = np.where(time < 0.3e-6, 1.8, 0.9) + np.where(time > 0.6e-6, 0.4, 0.0)
+    assert transient.mean_over(time, common, 0.4e-6, 0.59e-6) == pytest.approx(0.9, abs=1e-9)
+    assert transient.mean_over(time, 2.0 - common, 0.4e-6, 0.59e-6) == pytest.approx(1.1, abs=1e-9)
+    with pytest.raises(ValueError):
+        transient.mean_over(time, common, 0.5e-6, 2e-6)

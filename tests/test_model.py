@@ -48,15 +48,6 @@ def test_swing_reads_only_after_the_overload_starts():
         fit.swing(time, differential, 2e-6)
 
 
-def test_common_mode_reads_only_its_window():
-    time = np.linspace(0, 1e-6, 1001)
-    common = np.where(time < 0.3e-6, 1.8, 0.9) + np.where(time > 0.6e-6, 0.4, 0.0)
-    assert fit.common_mode(time, common, 0.4e-6, 0.59e-6) == pytest.approx(0.9, abs=1e-9)
-    assert fit.common_mode(time, 2.0 - common, 0.4e-6, 0.59e-6) == pytest.approx(1.1, abs=1e-9)
-    with pytest.raises(BenchDataError, match="no points"):
-        fit.common_mode(time, common, 2e-6, 3e-6)
-
-
 def test_snr_of_a_full_scale_sine():
     time = np.linspace(0, 1.5e-6, 3001)
     differential = 0.5 * np.sin(2 * np.pi * 10e6 * time)
