@@ -284,7 +284,7 @@ output common mode after the release sat -6.0 to +4.9 mV from vdd/2.
 | measure/ | the Python measurements that the benches call |
 | model/ | the Verilog-A model, its fit and the decks of the model bench |
 | tests/ | pytest tests of the measurements and the netlists; tests/cases holds their own input files, tests/faults the planted faults |
-| signoff/ | the sign-off configurations (jasecho.toml, tia.toml, crossed.toml), the locked limits and the open items |
+| signoff/ | the sign-off configurations (jasecho.toml, tia.toml, crossed.toml), the chain's cell list that jasecho.toml and crossed.toml both include (include/chain_cells.toml), the locked limits and the open items |
 | sweeps/ | configurations that run outside CI: the longer sweeps (settling over mismatch, start-up at every crossing) and the DC points behind benches/dcpoint.spice |
 | doc/ | the datasheet and its curves, the design review table, the design failures, the run cost of the sign-off, the layout picture |
 | .ci/ | the CI script |
